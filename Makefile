@@ -1,0 +1,47 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+RS ?= 2500
+CORNER ?= tt
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNERS := tt ss_1v62_m40 ff_1v98_125
+BLOCK_BENCHES := bias zcd quant phases gain recover
+
+SIM_ARGS := --rs $(RS) --corner $(CORNER)
+ifdef VDD
+SIM_ARGS += --vdd $(VDD)
+endif
+ifdef TEMP
+SIM_ARGS += --temp $(TEMP)
+endif
+
+.PHONY: sim test pytest blocks signoff budget model layout extract-sim decim datasheet clean
+
+sim:
+	$(PYTHON) scripts/sim.py $(SIM_ARGS)
+
+test: pytest blocks signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+blocks:
+	@mkdir -p build
+	@status=0; for corner in $(CORNERS); do \
+		signoff sim signoff/obelus.toml $(BLOCK_BENCHES) --corner $$corner --out build/blocks-$$corner \
+			> build/blocks-$$corner.log 2>&1 & \
+	done; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	for corner in $(CORNERS); do grep -v '^Not a sign-off' build/blocks-$$corner.log; done; exit $$status
+
+signoff:
+	@mkdir -p build
+	@status=0; for config in $(CONFIGS); do \
+		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
+		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; exit $$status
+
+budget model layout extract-sim decim datasheet:
+	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

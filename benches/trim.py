@@ -1,0 +1,73 @@
+"""Reading at 2.5 kOhm after a two-point trim at 0.5 and 4.5 kOhm taken at 1.8 V and 27 C on the same die."""
+
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import measure
+import modbench
+
+TRIM_VDD, TRIM_TEMP = 1.8, 27.0
+DROP, WINDOW = 16, 64
+RS_MID = 2500.0
+
+
+def at_conditions(env, vdd, temp, name):
+    """The same die (process, seed) at another supply and temperature."""
+    header = env["header"].read_text()
+    header = re.sub(r"(?im)^\.temp .*$", f".temp {temp:g}", header)
+    header = re.sub(r"(?im)^\.param vdd\s*=.*$", f".param vdd={vdd:g}", header)
+    folder = env["dir"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "header.spice"
+    path.write_text(header)
+    return {**env, "header": path, "dir": folder, "vdd": vdd, "temp": temp}
+
+
+def reading(env, rs):
+    """Windowed mean at one sensor value, after its own reference pre-run."""
+    env = {**env, "rs": rs}
+    reference = modbench.reference_prerun(env)
+    states = modbench.start_states(rs, env["vdd"], reference["vcm"], reference["vr"])
+    modbench.run(modbench.deck(env, DROP + WINDOW, states), env["dir"] / "main", "main")
+    w = modbench.waves(env["dir"] / "main")
+    bits = measure.bits_from_wave(w["time"], w["bit"], modbench.first_s0(), DROP + WINDOW, env["vdd"])
+    return measure.windowed_mean(bits, DROP, WINDOW)
+
+
+def trimmed_drift_pct(low, middle, high, corner_reading):
+    """Move of the trimmed 2.5 kOhm reading from 1.8 V, 27 C to the corner, in % of the 0.5 to 4.5 kOhm range."""
+    if high == low:
+        raise measure.MeasureError("the two trim readings are equal, so no trim exists")
+    return 100.0 * (corner_reading - middle) / (high - low)
+
+
+def main():
+    env = modbench.corner()
+    jobs = {
+        "low": (at_conditions(env, TRIM_VDD, TRIM_TEMP, "trim_low"), modbench.RS_MIN),
+        "middle": (at_conditions(env, TRIM_VDD, TRIM_TEMP, "trim_middle"), RS_MID),
+        "high": (at_conditions(env, TRIM_VDD, TRIM_TEMP, "trim_high"), modbench.RS_MAX),
+    }
+    same_conditions = env["vdd"] == TRIM_VDD and env["temp"] == TRIM_TEMP
+    if not same_conditions:
+        jobs["corner"] = (at_conditions(env, env["vdd"], env["temp"], "corner"), RS_MID)
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {key: pool.submit(reading, *job) for key, job in jobs.items()}
+        readings = {key: future.result() for key, future in futures.items()}
+    if same_conditions:
+        readings["corner"] = readings["middle"]
+    for key, value in readings.items():
+        print(f"trim {key}: {value:.5f}", file=sys.stderr)
+    print(f"gain_span = {readings['high'] - readings['low']:.5f}")
+    drift = trimmed_drift_pct(readings["low"], readings["middle"], readings["high"], readings["corner"])
+    print(f"trim signed drift: {drift:.3f} % of range", file=sys.stderr)
+    print(f"drift_pct = {abs(drift):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (modbench.BenchError, measure.MeasureError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,53 @@
+.subckt obelus_int1 VDD VSS NBIAS NCASC VCM VREF RS_A RS_B O1 XCM BCM BREF PRE1_B RAMP1 RAMP1_B
+
+* RAMP SOURCE, FOUR UNITS OF 5 UA
+XMI1 NI1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58      ; project unit, L=1 for matching
+XMI2 NI2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMI3 NI3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMI4 NI4 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMC1 IR NCASC NI1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; LVT cascode keeps O1 down to 0.35 V
+XMC2 IR NCASC NI2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMC3 IR NCASC NI3 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMC4 IR NCASC NI4 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+CIR IR VSS 15f                                                                               ; wire, four units to the steering pair
+
+* STEERING INTO O1 OR THE DUMP
+XMSO O1 RAMP1 IR VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; small, its charge injection lands on O1
+XMSD VDD RAMP1_B IR VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; dump keeps the cascodes biased between ramps
+
+* KI SINK AT VREF, ONE UNIT
+XMK VREF NCASC NK VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMKI NK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* PRESET OF O1
+XMP O1 PRE1_B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; regular PMOS, gate swings the whole supply
+
+* SENSOR IN THE ISLAND
+* X is the sensor pin RS_A and the virtual ground Z1 is the pin RS_B, so no switch resistance is read as
+* sensor resistance. Between transfers X is held at VCM and Z1 follows it through Rs, dragging the floating
+* O1 along, so Cf keeps its charge.
+
+* SAMPLING CAPACITOR CS, TOP PLATE ON X
+XCS1 RS_A B sky130_fd_pr__cap_mim_m3_1 w=25 l=25                                               ; four 1.27 pF units make 5.06 pF
+XCS2 RS_A B sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCS3 RS_A B sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCS4 RS_A B sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+CBB B VSS 60f                                                                                  ; bottom plate to substrate, estimate
+CXW RS_A VSS 20f                                                                               ; wire from Cs to the pin and its switch
+
+* INTEGRATING CAPACITOR CF, TOP PLATE ON O1
+XCF1 O1 RS_B sky130_fd_pr__cap_mim_m3_1 w=25 l=25                                              ; bottom plate on Z1 keeps O1 light for G
+XCF2 O1 RS_B sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCF3 O1 RS_B sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCF4 O1 RS_B sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+CZB RS_B VSS 60f                                                                               ; bottom plate to substrate, estimate
+COW O1 VSS 10f                                                                                 ; wire to the second integrator
+
+* TOP-UP, RESET AND PRECHARGE SWITCHES
+XMXC RS_A XCM VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; X sits near VCM whenever it switches
+* The ramp current flows through the B switch at the crossing, so its resistance adds to Rs and differs
+* between the two bits. Both are wide to keep it near 50 Ohm at ss, 1.62 V, -40 C and 17 Ohm at tt.
+XMBC B BCM VCM VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XMBR B BREF VREF VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58
+
+.ends

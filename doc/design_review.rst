@@ -1,0 +1,159 @@
+Design review
+=============
+
+The plan was reviewed twice before circuit work, by reading the specification and the plan and by
+behavioural runs of the loop equations. Each finding below gives its failing case, its severity, the fix
+that the design now carries, and the bench or test that covers it. Where the covering part is not built yet,
+the finding is listed in ``signoff/pending`` under the part's key.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - O1 was preset while Z1 was isolated and released before Cs joined. With Y1 = 0 the ramp then starts
+       30 to 150 mV below VCM and the loop settles far from Rs/Rref or locks up.
+     - serious
+     - O1 is preset in s0 with Cs connected (and O2 in s4 with Cs2 connected); eight slots from the
+       8.192 MHz master clock.
+     - ``preset`` (margin_mv over both bits, 0.5 and 4.5 kOhm, every corner); ``tran``
+   * - 2
+     - The VCM divider supplied kI, so VCM sagged to 0.52 V at ss and starved every stack.
+     - serious
+     - A PMOS cascode copy of the mirror sources kI into VCM; the divider carries only the mismatch.
+     - ``bias`` (VCM, VREF and stack headroom at each corner)
+   * - 3
+     - The noise budget missed the detector's second device, the sensor noise in the detector bandwidth and
+       Cs at its low corner, giving about 11.5 bits at 125 C and 4.5 kOhm.
+     - serious
+     - t_d near 10 ns and every term budgeted at 125 C and 4.5 kOhm.
+     - pending: the model bench (``model``); ``zcd`` prints the detector's noise
+   * - 4
+     - A PTAT threshold offset cannot follow an overshoot that moves as the square root of T.
+     - serious
+     - Flat t_d from a PTAT tail, with a fixed threshold offset.
+     - ``zcd`` prints t_d and the overshoot at each corner; the PTAT tail and its start-up bench are pending
+   * - 5
+     - Row 1 and row 2 budgets summed past their limits.
+     - moderate
+     - Gain window 0.96 to 1.04 with Cd sized from the simulated G; drift split into offset, gain and
+       measurement shares.
+     - ``tran`` (mean_2k5), ``trim`` (drift_pct), ``gain``
+   * - 6
+     - The first-order formula for G left out the detector's input capacitance (0.74 against 0.85).
+     - moderate
+     - G from the charge transfer with every load on Z1 and O1.
+     - ``gain``
+   * - 7
+     - A single VREF update in the 16-cycle pre-run leaves Vr 1.8 mV low.
+     - moderate
+     - The pre-run solves Vr from kI and the measured switched conductance; the main run fails if the
+       0.1 uF still carries more than 20 nA on average.
+     - ``tran`` and ``trim`` pre-runs; ``tests/test_measure.py`` (solver)
+   * - 8
+     - Y1 changed on the edge that ended the top-up, a 0.1 ns race that draws pattern-dependent charge.
+     - moderate
+     - Y1 takes the bit at the start of s6, after the reset; every switch breaks at a slot edge and makes half
+       a slot later.
+     - ``phases`` (window and overlap check); ``tran``
+   * - 9
+     - Switches near Z1 carried 1.2 to 1.45 V, more than an LVT NMOS passes.
+     - moderate
+     - The sensor switches are gone (see finding A below); the preset PMOS sees the whole supply on its gate,
+       and the remaining switches at VCM and VREF are LVT NMOS.
+     - ``preset`` at ss, 1.62 V, -40 C
+   * - 10
+     - CI time was undercounted.
+     - moderate
+     - Agreement inside ``tran``, trim runs in parallel, a slot counter instead of delay cells.
+     - CI wall time reported with each landing
+   * - 11
+     - A minimum-width preset switch cannot move the start margin.
+     - moderate
+     - Plant a preset switch of the wrong type instead.
+     - pending: planted faults
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At 4.5 kOhm the I*Rs step at the ramp start eats most of the start margin while the detector, enabled
+       on the same edge, has not settled.
+     - serious
+     - The detector's preamplifier is enabled half a slot before the ramp (EN at mid s0) and its latch is
+       armed at the ramp start (ARM at s1). The start margin is measured 5 ns after the ramp starts, so the
+       step is inside it. The model's delay against ramp length comes with the model.
+     - ``preset`` (margin_mv); ``zcd`` (early_fire); the model term is pending
+   * - 2
+     - Switch resistance in series with the sensor is read as sensor resistance and drifts over supply and
+       temperature (two transmission gates measured 220 Ohm at tt and 800 Ohm at ss, 1.62 V, -40 C).
+     - serious
+     - No switch is in series with the sensor (finding A).
+     - ``gain``, ``trim``
+   * - 3
+     - No bit clock or enable joins the modulator to the decimator.
+     - moderate
+     - The slot controller outputs BIT_EN, high for slot s4, so a decimator clocked by MCLK takes BIT at the
+       start of s5 while it is stable.
+     - ``phases``; the decimator bench on the same timing is pending
+   * - 4
+     - The plan's state correction assumes a uniform window, but the readings use a triangular one, so it can
+       add up to 11 % of range.
+     - serious
+     - The benches apply no state correction; every mean is the plain triangular-window mean.
+     - ``tran``, ``trim``
+
+Findings during design
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A
+     - Transmission gates from X to RS_A and from RS_B to Z1 add 220 to 800 Ohm that moves with supply,
+       temperature and node voltage, about 12 % of range of trimmed drift.
+     - serious
+     - The sensor is wired straight into the island: RS_A is the top plate of Cs and RS_B is Z1. Between
+       transfers X is held at VCM and Z1 follows through Rs, dragging the floating O1, so Cf keeps its charge.
+       What is lost is the charge of O1's own parasitics, a gain term of about Cpo/Cf.
+     - ``gain``, ``tran``, ``trim``
+   * - B
+     - The ramp current flows through the B switch at the crossing, so its resistance adds to Rs. A 4 um LVT
+       switch gave about 2 kOhm at VCM and 300 Ohm at VREF at ss, 1.62 V, -40 C, two different references for the
+       two bits, and a slow limit cycle at 0.5 kOhm.
+     - serious
+     - Both B switches are 160 um wide (about 50 Ohm at ss, 17 Ohm at tt) and open after XCM, so the precharge
+       is frozen by the small switch. A bootstrapped gate would hold the resistance over corners and is left for
+       the corner work.
+     - ``preset`` at ss, 1.62 V, -40 C; ``trim``
+   * - C
+     - The second integrator's DAC switch to VDAC_HI was nearly open at ss, 1.62 V, -40 C, its ramp did not fit
+       its window, and with Cs2/Cf2 = 1/2 its output swung into the ramp source's headroom at 4.5 kOhm, so the
+       loop fell into long runs of equal bits.
+     - serious
+     - LVT switches on both sides of the DAC and transfer gate, a half-unit ramp, and Cs2/Cf2 = 1/4 (the quantizer
+       reads only the sign of the second state).
+     - ``preset`` at ss, 1.62 V, -40 C; ``recover``

@@ -1,0 +1,90 @@
+# OBELUS-RATIO
+
+OBELUS-RATIO is a resistance-to-digital converter IP on SKY130 for a processor's thermal manager. It reads a
+0.5 to 4.5 kOhm hot-spot sensor at 8 kS/s from 1.62 to 1.98 V and -40 to 125 C. The converter is a single-bit,
+second-order delta-sigma modulator of zero-crossing-based (ZCB) switched-capacitor integrators with no OTA. The
+first integrator's ramp current flows through the sensor while Cs gives up its charge, and the same mirror drives
+k*I through the reference resistor, so the mean of the bit stream is 1/2 + Rs/(2*k*Rref), a ratio of resistances.
+The principle follows Li et al., "A 13-bit 8-kS/s Delta-Sigma Readout IC Using ZCB Integrators With an Embedded
+Resistive Sensor", IEEE Transactions on VLSI Systems, 2019, Section II.
+
+Every analog block is a hand-written SPICE subcircuit of kit devices, and the slot controller is a netlist of
+sky130_fd_sc_hd cells. The whole modulator runs in ngspice 45.
+
+## Block diagram
+
+```
+ IBIAS 5 uA -> obelus_bias -- NBIAS, NCASC ---------------+----------------------+
+               VCM, VTH, VS2, VDAC_HI/LO, kI into VCM       |                      |
+                                                            v                      v
+ RS_A (= X) --+-- Cs --B-- VCM or VREF        obelus_int1: I = 20 uA ramp   obelus_int2: Cs2 samples O1,
+   Rs         |                               kI = 5 uA sink at VREF        I2 ramp, preset of O2
+ RS_B (= Z1) -+-- Cf -- O1 ------------------------------------------------> Z2, O2
+ VCM --Rref || 0.1 uF-- VREF                   |                              |
+                                         obelus_zcd (Z1 vs VTH)         obelus_zcd (Z2 vs VCM)
+                                               | STOP1                        | STOP2     O2 -> obelus_quant -> Q
+ MCLK 8.192 MHz, RSTN -> obelus_phases (kit cells): slot controls, strobe, Y1, BIT, BIT_EN
+```
+
+The sensor is wired straight into the first integrator's island: RS_A is the top plate of Cs and RS_B is the
+virtual ground Z1, so no switch resistance is read as sensor resistance.
+
+| cell | file | contents |
+|---|---|---|
+| obelus_bias | cells/obelus_bias.spice | bias of the 5 uA unit (NBIAS, NCASC), PMOS copy of kI into VCM, res_high_po divider with VCM, VTH, VS2, VDAC_HI, VDAC_LO and their MIM decoupling |
+| obelus_int1 | cells/obelus_int1.spice | four-unit ramp source with steering, one-unit kI sink at VREF, preset of O1, Cs and Cf of 5 pF, B and X switches |
+| obelus_zcd | cells/obelus_zcd.spice | LVT preamplifier into a threshold stage and a latch held until ARM falls |
+| obelus_int2 | cells/obelus_int2.spice | Cs2 of 0.2 pF sampling O1 against VS2, Cf2 of 0.8 pF, half-unit ramp, DAC switches to VDAC_HI and VDAC_LO |
+| obelus_quant | cells/obelus_quant.spice | StrongARM latch with an SR latch |
+| obelus_phases | cells/obelus_phases.spice | slot counter, half-slot copies, slot decoding with break-before-make, BIT and Y1 registers |
+| obelus_mod | cells/obelus_mod.spice | the modulator top, included by the benches |
+
+## Ports of obelus_mod
+
+| port | direction | meaning |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| IBIAS | input | bias current, 5 uA sourced into the pin |
+| MCLK | input | 8.192 MHz master clock, eight slots a sample |
+| RSTN | input | asynchronous reset, active low; the first rising MCLK edge after it starts slot s0 |
+| VCM | output | common-mode level, 0.49*VDD; one end of Rref |
+| VREF | inout | other end of Rref, with 0.1 uF across Rref |
+| RS_A, RS_B | analog | sensor pins |
+| BIT | output | modulator bit, changes at the start of s0 |
+| BIT_EN | output | high for slot s4; a decimator clocked by MCLK takes BIT on the edge that ends it |
+
+## Results
+
+Figures below are from the schematic (no layout yet). Each names the run that made it: the bench of
+`signoff/obelus.toml`, its corner and, for the whole-modulator benches, the sensor value.
+
+RESULTS_TABLE
+
+## Use
+
+    make sim RS=2500 CORNER=ss VDD=1.62 TEMP=-40    # 80 cycles of the whole modulator, windowed mean
+    make test                                       # pytest, block benches at three corners, signoff run
+
+`make sim` takes the corner by process (tt, ss or ff) and defaults to tt, that corner's supply and temperature,
+and 2.5 kOhm. An unknown corner or a sensor outside 0.5 to 4.5 kOhm stops with an error. The run starts VREF at
+its loaded value from a 16-cycle pre-run, then drops 16 cycles and averages 64 under a triangular window.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). `make test` runs
+`signoff run` on each configuration in `signoff/`; only a run whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list below, and CI accepts it.
+`signoff/obelus.limits.toml` is an equal copy of the locked limits and is never edited.
+
+## Pending
+
+`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the
+specification that is not built yet. CI prints it on every run.
+
+PENDING_SUMMARY
+
+## Notes
+
+- `doc/design_review.rst` keeps the findings of the plan reviews and of this design, with the bench that covers each.
+- `doc/design_notes.md` keeps each design failure met, with its cause and fix.
+- Python packages: numpy, scipy, pytest and matplotlib from PyPI.

@@ -1,0 +1,58 @@
+# Design notes
+
+Failures met while building the first transistor-level modulator, with their cause and the fix.
+
+## Modulator
+
+- **Switch resistance in the sensor path.** Transmission gates from X to RS_A and from RS_B to Z1 measured
+  110 Ohm each at tt, 1.8 V and 400 Ohm at ss, 1.62 V, -40 C (DC, 20 uA at VCM). The drift alone is about 12 % of
+  range after a trim. Fix: the sensor is wired straight into the island (RS_A is the top plate of Cs, RS_B is Z1)
+  and no switch sits in series with it.
+- **B switch resistance read as sensor resistance.** The whole loop at ss, 1.62 V, -40 C fell into a slow limit
+  cycle at 0.5 kOhm. The ramp current flows through the B switch at the crossing, so its resistance adds to Rs,
+  and a 4 um switch at VCM (about 2 kOhm there) against one at VREF (about 300 Ohm) gave the two bits different
+  references (about 35 mV against 5 mV of error a cycle). Fix: both B switches 160 um wide (about 50 Ohm at ss,
+  17 Ohm at tt), driven by buf_4 behind a delay gate so that B always opens after XCM at the start of s0 and the
+  precharge is frozen by the small switch.
+- **Second integrator's DAC switch nearly open at ss.** At ss, 1.62 V, -40 C the switch to VDAC_HI (a regular
+  PMOS and a 0.84 um LVT NMOS, gates at the rails, source at 0.99 V) carried the 1.25 uA ramp with a 0.2 V drop, so
+  Z2 "crossed" while the bottom plate sagged and then rose back 0.35 V above VCM. Fix: LVT switches on both sides
+  (8 um PMOS to VDAC_HI, 4 um NMOS to VDAC_LO and across the transfer gate).
+- **Second integrator's ramp out of its window.** With 1.25 uA on about 0.25 pF a start 1 V above VCM took longer
+  than s5 and s6 at ss. Fix: half a unit (2.5 uA).
+- **Second integrator's swing at 4.5 kOhm, ss.** With Cs2/Cf2 = 1/2 the second state reaches 3.4 Vr, which takes O2
+  down into the ramp source's headroom. Fix: Cs2/Cf2 = 1/4. The quantizer reads only the sign of that state, so the
+  bit stream is unchanged.
+- **Bench time-out.** With nine simulations on eight cores an 80-cycle run passed its 20-minute limit. Fix: 60
+  minutes for the modulator benches and 90 for the trim.
+- **pfet_01v8_lvt below 0.35 um.** ngspice stops with "could not find a valid modelname" because the kit bins
+  the LVT PMOS from L = 0.35 um. Fix: L = 0.35 um for every LVT PMOS.
+- **Kit inverters of the testbench missing.** The netlist that signoff passes to a command bench holds only the
+  kit cells that the listed cells use. Fix: the bench copies the definitions it needs from the kit's SPICE file.
+- **Quantizer latch metastable at the start.** The operating point leaves the SR latch near mid-supply and the
+  first bit depends on the simulator's time step. Fix: the testbench starts the latch in a defined state.
+- **Time step.** A 0.5 ns step ceiling gave 20 s a cycle; without a ceiling ngspice takes the print step as its
+  ceiling. Fix: a 1 ns print step with a 2 ns ceiling and the default relative tolerance, about 8 s a cycle.
+- **VCM bounce at the preset.** The 0.1 uF across Rref ties VREF to VCM, so the only capacitance from the reference
+  pair to ground is VCM's own decoupling. The preset lifts X by about 0.37 V with Cs on B, and VCM and VREF jump
+  by about 12 mV together before the ramp returns the charge.
+
+## Blocks
+
+- **Detector bench.** A failed `meas` voids every figure of the run, including the expected one in a window where
+  the input never crosses. Fix: that window takes the maximum of OUT and compares it with VDD/2.
+- **Quantizer hysteresis.** NAND latch inputs straight on the StrongARM outputs load them unequally by state,
+  and +2 mV was decided wrongly. Fix: inverters after the StrongARM, then a NOR latch.
+- **All-LVT PMOS mirror in the bias.** At ff, 125 C the LVT threshold is too low for both devices of the cascode
+  to saturate. Fix: regular PMOS bottoms under LVT cascodes, PCASC from a diode cascode and a resistor.
+- **Quarter-unit sink.** Eight eighth-units in series came out 1.8 % low and moved with corner. Fix: four in
+  series, with a 0.9 % width trim on the kI bottoms.
+- **Bias start-up.** A cascoded quarter-unit sink allows a zero-current state, because NCASC needs PBIAS and
+  PBIAS needs NCASC. Fix: the sink is left uncascoded, so it starts the loop.
+- **Slot controller: Y1 against BCM and BREF.** Choosing the window directly by Y1 glitches BCM at the s6 edge,
+  where Y1 and the window change together. Fix: Y1 is clocked by the counter bit that falls at s6, so it always
+  moves after the window, and overlapping terms keep BCM on.
+- **Slot controller: reset looked like s7.** XCM, STROBE and BCM came on during reset. Fix: a run flag clocked
+  at the start of s0 gates the s4 to s7 windows.
+- **Slot controller: preset and ramp on one edge.** The ramp could start while the preset was still on. Fix:
+  the RAMP gate waits for the PRE_B output itself.
