@@ -234,7 +234,9 @@ def reference_prerun(env, cycles=16, settle=4):
     folder = env["dir"] / "prerun"
     run(deck(env, cycles, states), folder, "prerun")
     w = waves(folder)
-    ki = np.mean([measure.mean_over(w["time"], w["ivref"], cycle_start(n) + 5.5 * measure.SLOT_S,
+    # kI alone flows in the second half of s5, once B's step at mid s5 has coupled into VREF through the
+    # open switch's own capacitance and settled.
+    ki = np.mean([measure.mean_over(w["time"], w["ivref"], cycle_start(n) + 5.6 * measure.SLOT_S,
                                      cycle_start(n) + 5.95 * measure.SLOT_S) for n in range(settle, cycles)])
     pin = measure.mean_over(w["time"], w["ivref"], cycle_start(settle), cycle_start(cycles))
     vr_run = measure.mean_over(w["time"], w["vcm"] - w["vref"], cycle_start(settle), cycle_start(cycles))

@@ -182,3 +182,15 @@ def test_reset_consistent_state_lands_on_the_free_loop(u):
     bits, free_x1, free_x2 = loop.run_loop(u, 400, a2=a2)
     matches = np.nonzero(np.isclose(free_x1, x1) & np.isclose(free_x2, x2))[0]
     assert matches.size and (2 * bits[matches[0] - 1] - 1) == first_bit
+
+
+def test_trim_keeps_the_die_and_changes_supply_and_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_1v62_m40\n.include models.spice\n.option seed=1\n.temp -40\n.param vdd=1.62\n")
+    env = {"header": header, "dir": tmp_path, "vdd": 1.62, "temp": -40.0, "rs": 2500.0}
+    moved = trim.at_conditions(env, 1.8, 27.0, "trim_low")
+    text = moved["header"].read_text()
+    assert ".temp 27\n" in text and ".param vdd=1.8\n" in text
+    assert ".temp -40" not in text and "vdd=1.62" not in text
+    assert ".option seed=1" in text and ".include models.spice" in text
+    assert moved["vdd"] == 1.8 and moved["dir"] == tmp_path / "trim_low"

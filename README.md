@@ -58,7 +58,32 @@ virtual ground Z1, so no switch resistance is read as sensor resistance.
 Figures below are from the schematic (no layout yet). Each names the run that made it: the bench of
 `signoff/obelus.toml`, its corner and, for the whole-modulator benches, the sensor value.
 
-RESULTS_TABLE
+### Specification rows
+
+| row | limit | tt, 1.8 V, 27 C | ss, 1.62 V, -40 C | ff, 1.98 V, 125 C | run |
+|---|---|---|---|---|---|
+| mean_2k5 (transistors) | 0.67 to 0.73 | TRAN_MEAN | | | `tran` at 2.5 kOhm |
+| power (transistors) | below 250 uW | TRAN_POWER uW | | | `tran` at 2.5 kOhm, bench current included |
+| preset_margin (transistors) | at least 50 mV | 271.4 mV | 226.8 mV | 297.1 mV | `preset`, least over both integrators and bits at 0.5 and 4.5 kOhm |
+| ramp_crossing (transistors) | at least 0 ns | 159.0 ns | 149.5 ns | 157.6 ns | `preset`, as above |
+| trim_drift (transistors) | at most 3 % of range | 0 (the trim conditions) | TRIM_SS | not run yet | `trim` |
+| resolution, nonlinearity, model_agreement (model) | | pending | pending | pending | the model is not built yet |
+
+### Block figures
+
+| figure | tt | ss, 1.62 V, -40 C | ff, 1.98 V, 125 C | run |
+|---|---|---|---|---|
+| sampling gain G | 0.869 | 0.877 | 0.857 | `gain` (voltage across the sensor over I*Rs in mid ramp) |
+| detector delay t_d at 3.4 V/us | 6.36 ns | 6.24 ns | 6.46 ns | `zcd` |
+| overshoot delta at 3.4 V/us | 21.5 mV | 21.1 mV | 21.9 mV | `zcd` |
+| detector input noise, 1 kHz to 1/(2 t_d) | 152 uV | 128 uV | 200 uV | `zcd`, from .noise (an estimate; ngspice has no periodic noise) |
+| detector tail current while active | 22.0 uA | 22.8 uA | 21.4 uA | `zcd` |
+| VCM | 0.878 V | 0.795 V | 0.970 V | `bias` |
+| kI * Rref, unloaded | 125.0 mV | 125.0 mV | 125.1 mV | `bias` |
+| least stack headroom (Vds - Vdsat) | 78 mV | 95 mV | 51 mV | `bias` |
+| loaded Vr, 2.5 kOhm | TRAN_VR mV | | | `tran` pre-run |
+| recovery from O1 = O2 = 0 V | 0 cycles | | | `recover` (cycles until every ramp starts above VCM and crosses in its window) |
+
 
 ## Use
 

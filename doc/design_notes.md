@@ -23,6 +23,10 @@ Failures met while building the first transistor-level modulator, with their cau
 - **Second integrator's swing at 4.5 kOhm, ss.** With Cs2/Cf2 = 1/2 the second state reaches 3.4 Vr, which takes O2
   down into the ramp source's headroom. Fix: Cs2/Cf2 = 1/4. The quantizer reads only the sign of that state, so the
   bit stream is unchanged.
+- **kI read across a switching edge.** The pre-run read kI from the VREF pin over the second half of s5, which
+  began at the MCLK edge where BCM makes. B's step couples into VREF through the 160 um switch's capacitance in
+  the cycles with Y1 = 0, so kI read up to 1 % high with the bit pattern and the main run failed its bound of
+  20 nA on the 0.1 uF (48.7 nA). Fix: the window starts 12 ns after the edge.
 - **Bench time-out.** With nine simulations on eight cores an 80-cycle run passed its 20-minute limit. Fix: 60
   minutes for the modulator benches and 90 for the trim.
 - **pfet_01v8_lvt below 0.35 um.** ngspice stops with "could not find a valid modelname" because the kit bins
