@@ -226,6 +226,14 @@ def cycle_start(n):
     return first_s0() + n * measure.CYCLE_S
 
 
+def reset_slot(n):
+    """Middle of slot s5 of cycle n.
+
+    Each bit's reference charge is drawn in the precharge slots of one cycle and the transfer of the next, so a
+    window of VREF current that runs from one reset slot to another holds whole reference events only."""
+    return cycle_start(n) + 5.5 * measure.SLOT_S
+
+
 def reference_prerun(env, cycles=16, settle=4):
     """Pre-run that finds the loaded Vr: kI from slot s5, Cs's conductance from whole cycles."""
     vcm = loaded_vcm(env)
@@ -238,8 +246,9 @@ def reference_prerun(env, cycles=16, settle=4):
     # open switch's own capacitance and settled.
     ki = np.mean([measure.mean_over(w["time"], w["ivref"], cycle_start(n) + 5.6 * measure.SLOT_S,
                                      cycle_start(n) + 5.95 * measure.SLOT_S) for n in range(settle, cycles)])
-    pin = measure.mean_over(w["time"], w["ivref"], cycle_start(settle), cycle_start(cycles))
-    vr_run = measure.mean_over(w["time"], w["vcm"] - w["vref"], cycle_start(settle), cycle_start(cycles))
+    start, stop = reset_slot(settle), reset_slot(cycles - 1)
+    pin = measure.mean_over(w["time"], w["ivref"], start, stop)
+    vr_run = measure.mean_over(w["time"], w["vcm"] - w["vref"], start, stop)
     g = measure.switched_conductance(pin, ki, vr_run)
     vr = measure.solve_vr(ki, g, RREF_OHM)
     return {"vcm": vcm, "vr": vr, "ki": ki, "g": g}

@@ -27,6 +27,11 @@ Failures met while building the first transistor-level modulator, with their cau
   began at the MCLK edge where BCM makes. B's step couples into VREF through the 160 um switch's capacitance in
   the cycles with Y1 = 0, so kI read up to 1 % high with the bit pattern and the main run failed its bound of
   20 nA on the 0.1 uF (48.7 nA). Fix: the window starts 12 ns after the edge.
+- **Reference events cut by the cycle boundary.** The first 0.1 uF check still failed (48.3 nA). Each bit's
+  reference charge is drawn in the precharge slots of one cycle and the transfer of the next, so the VREF pin
+  current averaged over whole cycles moved by 0.73 uA with the bit at each end of the window, and a 12-cycle
+  pre-run read the switched load up to 0.06 uA wrong. Fix: every VREF window runs from the middle of one reset
+  slot (s5) to another, which holds whole reference events only.
 - **Bench time-out.** With nine simulations on eight cores an 80-cycle run passed its 20-minute limit. Fix: 60
   minutes for the modulator benches and 90 for the trim.
 - **pfet_01v8_lvt below 0.35 um.** ngspice stops with "could not find a valid modelname" because the kit bins
