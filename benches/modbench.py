@@ -35,6 +35,15 @@ class BenchError(RuntimeError):
     """A simulation that failed or gave no figure."""
 
 
+def run_bench(name, main):
+    """Run a bench's main function; a failed simulation or measurement exits non-zero with its reason."""
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 # ENVIRONMENT
 
 def corner():

@@ -37,8 +37,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (modbench.BenchError, measure.MeasureError) as error:
-        print(f"tran: {error}", file=sys.stderr)
-        sys.exit(1)
+    modbench.run_bench("tran", main)

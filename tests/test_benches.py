@@ -194,3 +194,12 @@ def test_trim_keeps_the_die_and_changes_supply_and_temperature(tmp_path):
     assert ".temp -40" not in text and "vdd=1.62" not in text
     assert ".option seed=1" in text and ".include models.spice" in text
     assert moved["vdd"] == 1.8 and moved["dir"] == tmp_path / "trim_low"
+
+
+def test_a_failed_bench_exits_non_zero_with_its_reason(capsys):
+    def broken():
+        raise measure.MeasureError("no crossing")
+    with pytest.raises(SystemExit) as stop:
+        modbench.run_bench("preset", broken)
+    assert stop.value.code == 1
+    assert "preset: no crossing" in capsys.readouterr().err

@@ -66,7 +66,7 @@ Figures below are from the schematic (no layout yet). Each names the run that ma
 | power (transistors) | below 250 uW | TRAN_POWER uW | | | `tran` at 2.5 kOhm, bench current included |
 | preset_margin (transistors) | at least 50 mV | 271.4 mV | 226.8 mV | 297.1 mV | `preset`, least over both integrators and bits at 0.5 and 4.5 kOhm |
 | ramp_crossing (transistors) | at least 0 ns | 159.0 ns | 149.5 ns | 157.6 ns | `preset`, as above |
-| trim_drift (transistors) | at most 3 % of range | 0 (the trim conditions) | TRIM_SS | not run yet | `trim` |
+| trim_drift (transistors) | at most 3 % of range | 0 (the trim conditions) | 1.16 % | 22.4 % (unmet, pending) | `trim`, 0.5, 2.5 and 4.5 kOhm at 1.8 V, 27 C on the corner's die, 2.5 kOhm at the corner |
 | resolution, nonlinearity, model_agreement (model) | | pending | pending | pending | the model is not built yet |
 
 ### Block figures
@@ -106,7 +106,18 @@ SIGNOFF OPEN means that everything that failed is on the pending list below, and
 `signoff/pending` lists every row that is not met, with its figure and reason, and every part of the
 specification that is not built yet. CI prints it on every run.
 
-PENDING_SUMMARY
+Not met yet:
+
+- trim_drift at ff, 1.98 V, 125 C: the trimmed 2.5 kOhm reading moves by 22.4 % of range. The reading rises by
+  0.072 from 1.8 V, 27 C to 1.98 V, 125 C on the ff die, and the cause is not found yet.
+
+Not built yet: the Python model of the modulator (so resolution, nonlinearity and model_agreement have no figure),
+the noise and drift budget, the sinc3 decimator with its bench and flow, the layout of the first integrator and
+detector with its extracted rerun, the planted faults, the mismatch run, the PTAT tail of the detectors with its
+start-up bench, the datasheet, and the crossing runs of the block benches.
+
+The 96-cycle run takes about 15 CPU-minutes at tt, against the 5 that the plan budgets, because the slot
+controller's 504 transistors switch on every MCLK edge. CI therefore takes about an hour.
 
 ## Notes
 
