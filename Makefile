@@ -27,10 +27,10 @@ pytest:
 
 blocks:
 	@mkdir -p build
-	@status=0; for corner in $(CORNERS); do \
+	@status=0; pids=""; for corner in $(CORNERS); do \
 		signoff sim signoff/obelus.toml $(BLOCK_BENCHES) --corner $$corner --out build/blocks-$$corner \
-			> build/blocks-$$corner.log 2>&1 & \
-	done; for job in $$(jobs -p); do wait $$job || status=1; done; \
+			> build/blocks-$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || status=1; done; \
 	for corner in $(CORNERS); do grep -v '^Not a sign-off' build/blocks-$$corner.log; done; exit $$status
 
 signoff:
