@@ -111,6 +111,9 @@ Not met yet:
 - trim_drift at ff, 1.98 V, 125 C: the trimmed 2.5 kOhm reading moves by 22.4 % of range. The reading rises by
   0.072 from 1.8 V, 27 C to 1.98 V, 125 C on the ff die, and the cause is not found yet.
 
+- The slot-controller bench at ss, 1.62 V, -40 C reads 16 wrong samples: BCM, BREF, DH2, DL2 and SMP2T_B have
+  not settled 3 ns after some of their edges. It reads none at tt and ff.
+
 Not built yet: the Python model of the modulator (so resolution, nonlinearity and model_agreement have no figure),
 the noise and drift budget, the sinc3 decimator with its bench and flow, the layout of the first integrator and
 detector with its extracted rerun, the planted faults, the mismatch run, the PTAT tail of the detectors with its
