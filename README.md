@@ -55,18 +55,19 @@ virtual ground Z1, so no switch resistance is read as sensor resistance.
 
 ## Results
 
-Figures below are from the schematic (no layout yet). Each names the run that made it: the bench of
-`signoff/obelus.toml`, its corner and, for the whole-modulator benches, the sensor value.
+Figures below are from the schematic (no layout yet), from one `signoff run` of `signoff/obelus.toml` and one
+`make blocks` on this design. Each names its bench, its corner and, for the whole-modulator benches, the sensor
+value.
 
 ### Specification rows
 
 | row | limit | tt, 1.8 V, 27 C | ss, 1.62 V, -40 C | ff, 1.98 V, 125 C | run |
 |---|---|---|---|---|---|
-| mean_2k5 (transistors) | 0.67 to 0.73 | TRAN_MEAN | | | `tran` at 2.5 kOhm |
-| power (transistors) | below 250 uW | TRAN_POWER uW | | | `tran` at 2.5 kOhm, bench current included |
+| mean_2k5 (transistors) | 0.67 to 0.73 | 0.693 | | | `tran` at 2.5 kOhm |
+| power (transistors) | below 250 uW | 117.1 uW | | | `tran` at 2.5 kOhm, bench current included |
 | preset_margin (transistors) | at least 50 mV | 271.4 mV | 226.8 mV | 297.1 mV | `preset`, least over both integrators and bits at 0.5 and 4.5 kOhm |
 | ramp_crossing (transistors) | at least 0 ns | 159.0 ns | 149.5 ns | 157.6 ns | `preset`, as above |
-| trim_drift (transistors) | at most 3 % of range | 0 (the trim conditions) | 1.16 % | 22.4 % (unmet, pending) | `trim`, 0.5, 2.5 and 4.5 kOhm at 1.8 V, 27 C on the corner's die, 2.5 kOhm at the corner |
+| trim_drift (transistors) | at most 3 % of range | 0 (the trim conditions) | 0.29 % | 22.6 % (unmet, pending) | `trim`, 0.5, 2.5 and 4.5 kOhm at 1.8 V, 27 C on the corner's die, 2.5 kOhm at the corner |
 | resolution, nonlinearity, model_agreement (model) | | pending | pending | pending | the model is not built yet |
 
 ### Block figures
@@ -81,7 +82,7 @@ Figures below are from the schematic (no layout yet). Each names the run that ma
 | VCM | 0.878 V | 0.795 V | 0.970 V | `bias` |
 | kI * Rref, unloaded | 125.0 mV | 125.0 mV | 125.1 mV | `bias` |
 | least stack headroom (Vds - Vdsat) | 78 mV | 95 mV | 51 mV | `bias` |
-| loaded Vr, 2.5 kOhm | TRAN_VR mV | | | `tran` pre-run |
+| loaded Vr, 2.5 kOhm | 110.3 mV | 112.0 mV | 112.1 mV | `tran` pre-run |
 | recovery from O1 = O2 = 0 V | 0 cycles | | | `recover` (cycles until every ramp starts above VCM and crosses in its window) |
 
 
@@ -108,8 +109,10 @@ specification that is not built yet. CI prints it on every run.
 
 Not met yet:
 
-- trim_drift at ff, 1.98 V, 125 C: the trimmed 2.5 kOhm reading moves by 22.4 % of range. The reading rises by
+- trim_drift at ff, 1.98 V, 125 C: the trimmed 2.5 kOhm reading moves by 22.6 % of range. The reading rises by
   0.072 from 1.8 V, 27 C to 1.98 V, 125 C on the ff die, and the cause is not found yet.
+- The transient at ss, 1.62 V, -40 C stops on its own check: the 0.1 uF still carries -68.9 nA over the window, so
+  the pre-run's solved Vr (112.0 mV) is off there. Only model_agreement uses that run at ss.
 
 - The slot-controller bench at ss, 1.62 V, -40 C reads 16 wrong samples: BCM, BREF, DH2, DL2 and SMP2T_B have
   not settled 3 ns after some of their edges. It reads none at tt and ff.
@@ -120,7 +123,7 @@ detector with its extracted rerun, the planted faults, the mismatch run, the PTA
 start-up bench, the datasheet, and the crossing runs of the block benches.
 
 The 96-cycle run takes about 15 CPU-minutes at tt, against the 5 that the plan budgets, because the slot
-controller's 504 transistors switch on every MCLK edge. CI therefore takes about an hour.
+controller's 504 transistors switch on every MCLK edge. CI took 53 minutes on eight cores.
 
 ## Notes
 

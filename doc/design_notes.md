@@ -32,8 +32,9 @@ Failures met while building the first transistor-level modulator, with their cau
   current averaged over whole cycles moved by 0.73 uA with the bit at each end of the window, and a 12-cycle
   pre-run read the switched load up to 0.06 uA wrong. Fix: every VREF window runs from the middle of one reset
   slot (s5) to another, which holds whole reference events only.
-- **Bench time-out.** With nine simulations on eight cores an 80-cycle run passed its 20-minute limit. Fix: 60
-  minutes for the modulator benches and 90 for the trim.
+- **Bench time-out.** With nine simulations on eight cores an 80-cycle run passed its 20-minute limit, and
+  `signoff run` starts every corner of every bench at once (20 simulations). Fix: 90 minutes for the transient,
+  110 for the trim and 60 for the shorter command benches.
 - **pfet_01v8_lvt below 0.35 um.** ngspice stops with "could not find a valid modelname" because the kit bins
   the LVT PMOS from L = 0.35 um. Fix: L = 0.35 um for every LVT PMOS.
 - **Kit inverters of the testbench missing.** The netlist that signoff passes to a command bench holds only the
