@@ -83,7 +83,7 @@ value.
 | kI * Rref, unloaded | 125.0 mV | 125.0 mV | 125.1 mV | `bias` |
 | least stack headroom (Vds - Vdsat) | 78 mV | 95 mV | 51 mV | `bias` |
 | loaded Vr, 2.5 kOhm | 110.3 mV | 112.0 mV | 112.1 mV | `tran` pre-run |
-| recovery from O1 = O2 = 0 V | 0 cycles | | | `recover` (cycles until every ramp starts above VCM and crosses in its window) |
+| recovery from O1 = O2 = 0 V | 0 cycles | 6 cycles | 0 cycles | `recover` (cycles until every ramp starts above VCM and crosses in its window) |
 
 
 ## Use
