@@ -244,7 +244,7 @@ def reset_slot(n):
 
 
 def reference_prerun(env, cycles=16, settle=4):
-    """Pre-run that finds the loaded Vr: kI from slot s5, Cs's conductance from whole cycles."""
+    """Pre-run that finds the loaded Vr: kI from slot s5, Cs's conductance from one reset slot to another."""
     vcm = loaded_vcm(env)
     vr_start = KI_A * RREF_OHM / (1 + RREF_OHM * FS_HZ * CS_F)
     states = start_states(env["rs"], env["vdd"], vcm, vr_start)
