@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_1v62_m40 ff_1v98_125
-BLOCK_BENCHES := bias zcd quant phases gain recover
+BLOCK_BENCHES := bias zcd quant phases gain leak startup recover
 
 SIM_ARGS := --rs $(RS) --corner $(CORNER)
 ifdef VDD
@@ -15,7 +15,7 @@ ifdef TEMP
 SIM_ARGS += --temp $(TEMP)
 endif
 
-.PHONY: sim test pytest blocks signoff budget model layout extract-sim decim datasheet clean
+.PHONY: sim test pytest blocks signoff budget model layout extract-sim decim datasheet crossings linearity clean
 
 sim:
 	$(PYTHON) scripts/sim.py $(SIM_ARGS)
@@ -40,7 +40,10 @@ signoff:
 		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status
 
-budget model layout extract-sim decim datasheet:
+model:
+	signoff sim signoff/obelus.toml model --corner $(CORNER) --samples 0 --out build/model-$(CORNER)
+
+budget layout extract-sim decim datasheet crossings linearity:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

@@ -27,8 +27,8 @@ DELTA2_ESTIMATE = 0.05
 A2 = 0.25
 RS_MIN, RS_MAX = 500.0, 4500.0
 
-PROBES = ["bit", "y1", "vcm", "vref", "ivdd", "ivref", "icref"]
-VECTORS = ["v(bit)", "v(xdut.y1)", "v(vcm)", "v(vref)", "i(vdd)", "i(vmref)", "i(vmcref)"]
+PROBES = ["bit", "y1", "vcm", "vref", "ivdd", "ivref", "icref", "o1", "z1"]
+VECTORS = ["v(bit)", "v(xdut.y1)", "v(vcm)", "v(vref)", "i(vdd)", "i(vmref)", "i(vmcref)", "v(xdut.o1)", "v(rs_b)"]
 
 
 class BenchError(RuntimeError):
@@ -191,7 +191,8 @@ def deck(env, cycles, states=None, extra_save=(), rs=None, operating_point=False
         analysis = ["op", "print v(vcm) v(vref) i(vmref)"]
     else:
         analysis = [f"tran 1n {stop:.6e} 0 2n", "wrdata wave.txt " + " ".join(VECTORS + list(extra_save))]
-    lines += [".save " + " ".join(VECTORS + list(extra_save)), ".control", "set num_threads=1", *analysis,
+    # KLU took about 20 % fewer CPU-seconds than the default solver on this deck with the same bit stream.
+    lines += [".option klu", ".save " + " ".join(VECTORS + list(extra_save)), ".control", "set num_threads=1", *analysis,
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

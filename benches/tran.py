@@ -20,7 +20,7 @@ def main():
     start, stop = modbench.cycle_start(DROP), modbench.cycle_start(DROP + WINDOW)
     bits = measure.bits_from_wave(w["time"], w["bit"], modbench.first_s0(), DROP + WINDOW, env["vdd"])
     mean = measure.windowed_mean(bits, DROP, WINDOW)
-    power = measure.supply_power_uw(w["time"], w["ivdd"], env["vdd"], start, stop, modbench.IBIAS_A)
+    power = measure.supply_power_uw(w["time"], w["ivdd"], env["vdd"], start, stop)
     cref_current = measure.mean_over(w["time"], w["icref"], modbench.reset_slot(DROP),
                                      modbench.reset_slot(DROP + WINDOW - 1))
     vr = measure.mean_over(w["time"], w["vcm"] - w["vref"], start, stop)

@@ -24,10 +24,12 @@ def at_conditions(env, vdd, temp, name):
     return {**env, "header": path, "dir": folder, "vdd": vdd, "temp": temp}
 
 
-def reading(env, rs):
-    """Windowed mean at one sensor value, after its own reference pre-run."""
+def reading(env, rs, reference):
+    """Windowed mean at one sensor value, starting VREF from the pre-run of its conditions.
+
+    Vr does not depend on Rs, because Cs draws Cs*Vr from VREF in every cycle whatever the bit, so one
+    pre-run serves every sensor value at the same conditions."""
     env = {**env, "rs": rs}
-    reference = modbench.reference_prerun(env)
     states = modbench.start_states(rs, env["vdd"], reference["vcm"], reference["vr"])
     modbench.run(modbench.deck(env, DROP + WINDOW, states), env["dir"] / "main", "main")
     w = modbench.waves(env["dir"] / "main")
@@ -44,14 +46,20 @@ def trimmed_drift_pct(low, middle, high, corner_reading):
 
 def main():
     env = modbench.corner()
-    jobs = {
-        "low": (at_conditions(env, TRIM_VDD, TRIM_TEMP, "trim_low"), modbench.RS_MIN),
-        "middle": (at_conditions(env, TRIM_VDD, TRIM_TEMP, "trim_middle"), RS_MID),
-        "high": (at_conditions(env, TRIM_VDD, TRIM_TEMP, "trim_high"), modbench.RS_MAX),
-    }
+    trim_env = at_conditions(env, TRIM_VDD, TRIM_TEMP, "trim_prerun")
+    corner_env = at_conditions(env, env["vdd"], env["temp"], "corner")
     same_conditions = env["vdd"] == TRIM_VDD and env["temp"] == TRIM_TEMP
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        trim_ref = pool.submit(modbench.reference_prerun, {**trim_env, "rs": RS_MID})
+        corner_ref = None if same_conditions else pool.submit(modbench.reference_prerun, {**corner_env, "rs": RS_MID})
+        references = {"trim": trim_ref.result(), "corner": corner_ref.result() if corner_ref else None}
+    jobs = {
+        "low": (at_conditions(env, TRIM_VDD, TRIM_TEMP, "trim_low"), modbench.RS_MIN, references["trim"]),
+        "middle": (at_conditions(env, TRIM_VDD, TRIM_TEMP, "trim_middle"), RS_MID, references["trim"]),
+        "high": (at_conditions(env, TRIM_VDD, TRIM_TEMP, "trim_high"), modbench.RS_MAX, references["trim"]),
+    }
     if not same_conditions:
-        jobs["corner"] = (at_conditions(env, env["vdd"], env["temp"], "corner"), RS_MID)
+        jobs["corner"] = (corner_env, RS_MID, references["corner"])
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         futures = {key: pool.submit(reading, *job) for key, job in jobs.items()}
         readings = {key: future.result() for key, future in futures.items()}

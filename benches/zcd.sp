@@ -185,6 +185,8 @@ if vtrip < 0.01
     let noise_uv = inoise_total*1e6
     let noise_band_mhz = $ftop/1e6
     echo "noise_uv = $&noise_uv"
+    * Per-decision noise for the model: the same integral, so the in-band 1/f is counted as if it were white.
+    echo "noise_decision_uv = $&noise_uv"
     echo "noise_band_mhz = $&noise_band_mhz"
   end
 end

@@ -20,7 +20,7 @@ XMK VREF NCASC NK VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=1
 XMKI NK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * PRESET OF O1
-XMP O1 PRE1_B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; regular PMOS, gate swings the whole supply
+XMP O1 PRE1_B VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58        ; L=0.5 keeps the off leakage under 1 nA at ff, 125 C
 
 * SENSOR IN THE ISLAND
 * X is the sensor pin RS_A and the virtual ground Z1 is the pin RS_B, so no switch resistance is read as
@@ -44,10 +44,10 @@ CZB RS_B VSS 60f                                                                
 COW O1 VSS 10f                                                                                 ; wire to the second integrator
 
 * TOP-UP, RESET AND PRECHARGE SWITCHES
-XMXC RS_A XCM VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; X sits near VCM whenever it switches
-* The ramp current flows through the B switch at the crossing, so its resistance adds to Rs and differs
-* between the two bits. Both are wide to keep it near 50 Ohm at ss, 1.62 V, -40 C and 17 Ohm at tt.
-XMBC B BCM VCM VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58
-XMBR B BREF VREF VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XMXC RS_A XCM VCM VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; about 1 kOhm at ss, X settles within the top-up
+* The ramp current flows through the B switch at the crossing, so its resistance adds to Rs. VCM leaves
+* less gate drive than VREF, so the switch to VCM is the wider one and the two match at ss, 1.62 V, -40 C.
+XMBC B BCM VCM VSS sky130_fd_pr__nfet_01v8_lvt w=800 l=0.15 ad=232 as=232 pd=1600.58 ps=1600.58
+XMBR B BREF VREF VSS sky130_fd_pr__nfet_01v8_lvt w=256 l=0.15 ad=74.24 as=74.24 pd=512.58 ps=512.58
 
 .ends

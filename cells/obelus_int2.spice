@@ -7,7 +7,7 @@ XMSO O2 RAMP2 IR VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 p
 XMSD VDD RAMP2_B IR VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PRESET OF O2
-XMP O2 PRE2_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP O2 PRE2_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; L=0.5 for the leakage at ff, 125 C
 
 * CAPACITORS, CS2/CF2 = 1/4
 * The quantizer reads only the sign of the second state, so its gain sets the swing of O2 and not the bit
@@ -29,7 +29,7 @@ XMBS B SMP2B VS2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * The ramp current flows through these switches at the crossing, so they are LVT on both sides: a regular
 * PMOS and a 0.84 um NMOS left VDAC_HI almost open at ss, 1.62 V, -40 C.
 XMXN T XF2 Z2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMXP T XF2_B Z2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMXP T XF2_B Z2 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; regular, T reaches VDD in the preset with this gate at VDD
 XMHN B DH2 VDAC_HI VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMHP B DH2_B VDAC_HI VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; carries VDAC_HI at ss
 XMLN B DL2 VDAC_LO VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; carries VDAC_LO

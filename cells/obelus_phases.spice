@@ -82,7 +82,7 @@ Xbcm_tail count2 bcm_zero late1 VSS VSS VDD VDD bcm_tail_n sky130_fd_sc_hd__o21b
 Xbcm_one count0 count2 late0 late2 Y1 VSS VSS VDD VDD bcm_one_n sky130_fd_sc_hd__o221ai_1
 Xbcm bcm_one_n bcm_tail_n VSS VSS VDD VDD bcm_early sky130_fd_sc_hd__nand2_1
 Xbcm_delay bcm_early VSS VSS VDD VDD bcm_late sky130_fd_sc_hd__dlygate4sd3_1 ; B opens after XCM at the start of s0
-Xbcm_drive bcm_late VSS VSS VDD VDD BCM sky130_fd_sc_hd__buf_4 ; 0.4 pF of switch gate
+Xbcm_drive bcm_late VSS VSS VDD VDD BCM sky130_fd_sc_hd__buf_8 ; 1.2 pF of switch gate
 
 * B TO VREF
 Xbref_zero count0 count1 late0 late1 y1_n VSS VSS VDD VDD bref_zero_n sky130_fd_sc_hd__o221ai_1

@@ -157,3 +157,84 @@ Findings during design
      - LVT switches on both sides of the DAC and transfer gate, a half-unit ramp, and Cs2/Cf2 = 1/4 (the quantizer
        reads only the sign of the second state).
      - ``preset`` at ss, 1.62 V, -40 C; ``recover``
+
+Review of the first transistor design
+-------------------------------------
+
+The figures in the fix column come from ``signoff sim`` runs of the named bench on the schematic at the corner
+given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The 4/0.15 preset PMOS of O1 leaks 109 nA at ff, 1.98 V, 125 C, and the 4/0.35 LVT PMOS from T to Z2
+       leaks 1.6 uA while T sits at VDD in the preset, so Z2 and O2 rise about 0.8 V in s0 to s3.
+     - serious
+     - Presets are pfet_01v8 6/0.5 (O1) and 2/0.5 (O2); the T to Z2 PMOS is a regular 8/0.5. ``leak`` at ff
+       reads 0.035 nA into O1, 0.018 nA into Z2 and 0.21 mV of Z2 excursion over four slots. It also shows
+       11 nA of junction leakage from the B node at ff, drawn from VREF while B sits there, a term still to be
+       judged against the drift row.
+     - ``leak``, ``preset``, ``trim``
+   * - 2
+     - The detector is about 2 bits short: white 17.5 nV/rtHz, 1/f corner near 100 kHz.
+     - serious
+     - Open. The model bench now measures the split: at tt a decision carries 152 uV from the detector (its
+       .noise integral with the 1/f), 141 uV from the ramp source, 77 uV from the sensor through the detector's
+       band and 29 uV of kT/Cs, and the ramp source adds 41 uV of in-band 1/f at the output. Both the detector
+       and the ramp-source units need a redesign.
+     - ``model``
+   * - 3
+     - The 2/0.15 X switch is 8.8 kOhm at ss, 1.62 V, -40 C.
+     - serious
+     - 16/0.15 LVT.
+     - ``preset``, ``trim``
+   * - 4
+     - The threshold offset VTH - VCM comes from a divider tap and follows VDD.
+     - moderate
+     - Open, with the detector redesign.
+     - ``trim``
+   * - 5
+     - The B switches differ: 59 against 17 Ohm at ss.
+     - moderate
+     - 800 um to VCM and 256 um to VREF, so the two match at ss.
+     - ``trim``, ``model`` (reference gain 1.0003 at tt)
+   * - 6
+     - The detector enable kicks NBIAS by 3.6 mV.
+     - moderate
+     - Open, with the detector redesign.
+     - ``zcd``
+   * - 7
+     - An apparent bow at tt in three trim readings.
+     - serious until explained
+     - The model's transfers at five sensor values with reltol 1e-5 give 0.068 % of range at tt; the default
+       tolerance leaves about 1 mV of state error a cycle, of the size of the bow. The whole-modulator sweep is
+       not built yet.
+     - ``model``
+   * - 8
+     - Power counted the bench current twice.
+     - moderate
+     - ``tran`` counts the supply source once; the bias current is drawn from it.
+     - ``tran``
+   * - 9
+     - CI takes 53 minutes.
+     - moderate
+     - KLU in the whole-modulator decks, one VREF pre-run per condition in ``trim``, no trim run at tt.
+     - CI
+   * - 10
+     - The phases bench at ss lists 16 late samples.
+     - moderate
+     - Open and listed. BCM now has a buf_8 driver for its 800 um switch.
+     - ``phases``
+   * - 11
+     - The PTAT tail is not needed for t_d.
+     - minor
+     - Dropped from the pending list. The bias loop has the start-up row: ``startup`` ramps the supply from
+       0 V in 1 us and in 100 us and reads 2.5, 2.5 and 2.3 us at tt, ss and ff.
+     - ``startup``

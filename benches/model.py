@@ -1,0 +1,470 @@
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+import measure
+import modbench
+import modulator
+
+RS_POINTS = [500.0, 1500.0, 2500.0, 3500.0, 4500.0]
+K_RATIO = modbench.KI_A / modbench.RAMP_A
+PARALLEL_RUNS = 2
+OUTPUTS = 4096
+CS_TEST_HZ = 1e6
+CONTROL_OHM = 500
+SENSE_OHM = 1e3
+RAMP_O1_ABOVE_VCM = 0.3  # O1 level in the middle of a ramp, V
+NOISE_TOP_HZ = 200e6
+OUTPUT_BAND_HZ = 4e3
+EDGE_S = 0.2e-9
+GATE_S = 0.5e-9  # break-before-make step of the B switches
+ZCD_FIGURES = ["td_ns", "delta_mv", "noise_decision_uv", "noise_band_mhz"]
+TOP_PORTS = {"vdd", "vss", "ibias", "vcm", "vref", "rs_a", "rs_b"}
+KIT = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor2_2"]
+
+SLOT = measure.SLOT_S
+CYCLE_SLOTS = 8
+
+
+# NETLIST
+
+def joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+def top_instances():
+    """Instance lines of the modulator top, by instance name, words lowercased."""
+    text = (modbench.ROOT / "cells" / "obelus_mod.spice").read_text()
+    instances = {}
+    for line in joined_lines(text):
+        words = line.split(";")[0].split()
+        if words and words[0][0] in "xX":
+            instances[words[0].lower()] = [word.lower() for word in words]
+    for name in ("xbias", "xint1", "xzcd1", "xint2", "xph"):
+        if name not in instances:
+            raise modbench.BenchError(f"{name} is missing from the modulator top")
+    return instances
+
+
+def subcircuit_lines(netlist, name):
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends", netlist)
+    if not match:
+        raise modbench.BenchError(f"{name} is not in the netlist")
+    return joined_lines(match.group(0))
+
+
+def sampling_capacitors(netlist):
+    """MIM units of Cs in the first integrator (between RS_A and B), as (w, l) strings."""
+    units = []
+    for line in subcircuit_lines(netlist, "obelus_int1"):
+        words = line.split(";")[0].split()
+        if len(words) > 3 and words[3].lower() == "sky130_fd_pr__cap_mim_m3_1" \
+                and {words[1].lower(), words[2].lower()} == {"rs_a", "b"}:
+            units.append(" ".join(words[4:]))
+    if not units:
+        raise modbench.BenchError("no sampling capacitor between RS_A and B in obelus_int1")
+    return units
+
+
+def block_line(instances, name):
+    return " ".join(instances[name]).replace(" vss ", " 0 ")
+
+
+def deck_head(env, title):
+    netlist = modbench.unique_subcircuits(env["netlist"].read_text())
+    return [title, f".include {env['header']}", netlist, modbench.kit_cells(KIT, netlist)], netlist
+
+
+# WAVEFORMS
+
+def pwl(high_windows, stop, inverted=False):
+    """PWL text of a full-swing control that is high inside the given (start, end) windows."""
+    low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
+    points = []
+    for start, end in high_windows:
+        if start <= 0:
+            points += [f"0 {high}"]
+        else:
+            points += [f"{start:.4e} {low}", f"{start + EDGE_S:.4e} {high}"]
+        if end + EDGE_S >= stop:
+            points.append(f"{stop:.4e} {high}")
+            break
+        points += [f"{end:.4e} {high}", f"{end + EDGE_S:.4e} {low}"]
+    else:
+        points.append(f"{stop:.4e} {low}")
+    if not points[0].startswith("0 "):
+        points.insert(0, f"0 {low}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def control_windows(bits):
+    """High windows of the slot controls for one transfer per bit, from the start of the s5 before the first.
+
+    Y1 = 1 precharges B to VREF in s6 and s7 and returns it to VCM at s0. Y1 = 0 moves B to VREF at s0 and
+    resets it to VCM in the middle of the next s5."""
+    windows = {name: [] for name in ("xcm", "bcm", "bref", "pre1", "en1", "arm1", "ramp1_gate", "smp2")}
+    b_at_vref = False
+    b_edges = [(0.0, False)]
+    for cycle, y1 in enumerate(bits):
+        start = cycle * CYCLE_SLOTS * SLOT
+        s0 = start + 3 * SLOT
+        if b_at_vref:
+            b_edges.append((start + 0.5 * SLOT, False))
+        if y1:
+            b_edges.append((start + SLOT, True))
+        b_edges.append((s0 + GATE_S, not y1))
+        b_at_vref = not y1
+        windows["xcm"].append((start, s0))
+        windows["xcm"].append((s0 + 4.5 * SLOT, start + CYCLE_SLOTS * SLOT))
+        windows["pre1"].append((s0 + 0.5 * SLOT, s0 + SLOT))
+        windows["en1"].append((s0 + 0.5 * SLOT, s0 + 4 * SLOT))
+        windows["arm1"].append((s0 + SLOT, s0 + 4 * SLOT))
+        windows["ramp1_gate"].append((s0 + SLOT + 2 * EDGE_S, s0 + 4 * SLOT))
+        windows["smp2"].append((s0 + 0.5 * SLOT, s0 + 4 * SLOT))
+    stop = len(bits) * CYCLE_SLOTS * SLOT + SLOT
+    windows["xcm"].append((stop - SLOT, stop))
+    if b_at_vref:
+        b_edges.append((len(bits) * CYCLE_SLOTS * SLOT + 0.5 * SLOT, False))
+
+    # B switches, each edge break-before-make
+    for index, (time, to_vref) in enumerate(b_edges):
+        until = b_edges[index + 1][0] if index + 1 < len(b_edges) else stop
+        if to_vref:
+            windows["bref"].append((time + GATE_S, until))
+        else:
+            windows["bcm"].append((time + GATE_S if index else 0.0, until))
+    return windows, stop
+
+
+def merged(windows):
+    out = []
+    for start, end in sorted(windows):
+        if out and start <= out[-1][1] + EDGE_S:
+            out[-1] = (out[-1][0], max(out[-1][1], end))
+        else:
+            out.append((start, end))
+    return out
+
+
+# DECKS
+
+def reference_deck(env, instances):
+    """Operating point of kI into VREF, and Cs from a short AC run on its own MIM units."""
+    lines, netlist = deck_head(env, "* OBELUS-RATIO kI and Cs at the corner")
+    caps = [f"XCS{index} cs_top 0 sky130_fd_pr__cap_mim_m3_1 {size}"
+            for index, size in enumerate(sampling_capacitors(netlist))]
+    bias, int1 = block_line(instances, "xbias"), block_line(instances, "xint1")
+    statics = {"xcm": "{vdd}", "bcm": "{vdd}", "bref": "0", "pre1_b": "{vdd}", "ramp1": "0", "ramp1_b": "{vdd}"}
+    lines += [
+        "VDD vdd 0 {vdd}",
+        f"IB vdd ibias {modbench.IBIAS_A}",
+        bias,
+        int1,
+        f"RREF vcm vref_r {modbench.RREF_OHM}",
+        "VMREF vref_r vref 0",
+        f"RS rs_a rs_b {modbench.RS_MAX}",
+        *[f"V{net.upper()} {net} 0 {level}" for net, level in statics.items()],
+        "",
+        "* SAMPLING CAPACITOR ALONE",
+        f"VCS cs_top 0 dc 0 ac 1",
+        *caps,
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let ki_ua = i(vmref)*1e6",
+        "let vcm_v = v(vcm)",
+        "echo \"ki_ua = $&ki_ua\"",
+        "echo \"vcm_v = $&vcm_v\"",
+        f"ac lin 1 {CS_TEST_HZ:g} {CS_TEST_HZ:g}",
+        f"let cs_pf = abs(imag(i(vcs)))/(2*pi*{CS_TEST_HZ:g})*1e12",
+        "echo \"cs_pf = $&cs_pf\"",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def drives(instances):
+    """Nets of the copied blocks that the slot controller drives, with their bench source."""
+    controller = set(instances["xph"][1:-1])
+    used = set()
+    for name in ("xbias", "xint1", "xzcd1", "xint2"):
+        used.update(instances[name][1:-1])
+    needed = (controller & used) - TOP_PORTS - {"stop1"}
+    timed = {"xcm": "xcm", "bcm": "bcm", "bref": "bref", "pre1_b": "pre1", "en1": "en1", "arm1": "arm1",
+             "smp2t": "smp2", "smp2b": "smp2", "smp2t_b": "smp2"}
+    statics = {"xf2": "0", "xf2_b": "{vdd}", "dh2": "0", "dh2_b": "{vdd}", "dl2": "0", "dl2_b": "{vdd}",
+               "pre2_b": "{vdd}", "ramp2": "0", "ramp2_b": "{vdd}"}
+    table = {}
+    for net in sorted(needed):
+        if net in ("ramp1", "ramp1_b"):
+            continue
+        if net in timed:
+            table[net] = ("timed", timed[net], net in ("pre1_b", "smp2t_b"))
+        elif net in statics:
+            table[net] = ("static", statics[net], False)
+        elif "chop" in net:
+            # The first detector's chopper is held in one state; its offset then lands in u, not in the slope.
+            table[net] = ("static", "{vdd}" if net.endswith("_b") else "0", False)
+        else:
+            raise modbench.BenchError(f"the transfer bench has no drive for the control net {net}")
+    return table
+
+
+def ramp_noise_deck(env, instances):
+    """Noise of the ramp current steered into O1, alone and against four times kI, across noiseless sense resistors.
+
+    O1 reads -I*SENSE_OHM and VREF reads -kI*4*SENSE_OHM, so v(o1, vref) carries the noise of I - 4 kI that
+    the ratio sees below the corner of Rref and its 0.1 uF."""
+    lines, _ = deck_head(env, "* OBELUS-RATIO ramp source noise")
+    bias, int1 = block_line(instances, "xbias"), block_line(instances, "xint1")
+    statics = {"xcm": "{vdd}", "bcm": "{vdd}", "bref": "0", "pre1_b": "{vdd}", "ramp1": "{vdd}", "ramp1_b": "0"}
+    lines += [
+        "VDD vdd 0 {vdd}",
+        f"IB vdd ibias {modbench.IBIAS_A}",
+        bias,
+        int1,
+        f"RS rs_a rs_b {modbench.RS_MAX}",
+        *[f"V{net.upper()} {net} 0 {level}" for net, level in statics.items()],
+        f"VO1 o1_level 0 dc {{0.49*vdd + {RAMP_O1_ABOVE_VCM}}} ac 1",
+        f"RSENSE o1_level o1 {SENSE_OHM} noisy=0",
+        "VKI ki_level 0 dc {0.49*vdd - 0.1}",
+        f"RKSENSE ki_level vref {4 * SENSE_OHM} noisy=0",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"noise v(o1) vo1 dec 20 1 {NOISE_TOP_HZ:g}",
+        "setplot noise1",
+        "wrdata ramp_noise.txt onoise_spectrum",
+        f"noise v(o1,vref) vo1 dec 20 1 {NOISE_TOP_HZ:g}",
+        "setplot noise3",
+        "wrdata ratio_noise.txt onoise_spectrum",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def spectrum(path):
+    try:
+        raw = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise modbench.BenchError(f"no noise spectrum in {path}: {error}") from error
+    if raw.shape[0] < 10 or not np.all(np.isfinite(raw)):
+        raise modbench.BenchError(f"the noise spectrum in {path} is short or not finite")
+    return raw[:, 0], raw[:, 1] / SENSE_OHM
+
+
+def ramp_noise(env, instances):
+    """Spectra of the ramp current and of I - 4 kI, in A/rtHz."""
+    folder = env["dir"] / "ramp_noise"
+    modbench.run(ramp_noise_deck(env, instances), folder, "ramp_noise")
+    frequency, ramp = spectrum(folder / "ramp_noise.txt")
+    ratio_frequency, ratio = spectrum(folder / "ratio_noise.txt")
+    if not np.array_equal(frequency, ratio_frequency):
+        raise modbench.BenchError("the two noise spectra have different frequencies")
+    return frequency, ramp, ratio
+
+
+def band_rms(frequency, density, low, high):
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < 2:
+        raise modbench.BenchError(f"the noise spectrum does not cover {low:g} to {high:g} Hz")
+    f, s = frequency[inside], density[inside] ** 2
+    return float(math.sqrt(np.sum(0.5 * (s[1:] + s[:-1]) * np.diff(f))))
+
+
+def transfer_deck(env, instances, rs, vr, vcm, vf_start, bits=(1, 0)):
+    """One precharge and transfer of the first integrator per bit, ramp stopped by its own detector."""
+    lines, _ = deck_head(env, "* OBELUS-RATIO first integrator transfers")
+    windows, stop = control_windows(bits)
+    blocks = [block_line(instances, name) for name in ("xbias", "xint1", "xzcd1", "xint2")]
+    lines += [
+        ".option reltol=1e-5",
+        "VDD vdd 0 {vdd}",
+        f"IB vdd ibias {modbench.IBIAS_A}",
+        "",
+        "* SENSOR AND REFERENCE RESISTOR",
+        f"RS rs_a rs_b {rs}",
+        "CRA rs_a 0 0.2p",
+        "CRB rs_b 0 0.2p",
+        f"RREF vcm vref {modbench.RREF_OHM}",
+        f"CREF vcm vref {modbench.CREF_F}",
+        "",
+        "* BLOCKS AS WIRED IN THE TOP",
+        *blocks,
+        "",
+        "* SLOT CONTROLS THROUGH 500 OHM",
+    ]
+    for net, (kind, value, inverted) in drives(instances).items():
+        if kind == "timed":
+            lines += [f"V{net.upper()} {net}_src 0 {pwl(merged(windows[value]), stop, inverted)}",
+                      f"R{net.upper()} {net}_src {net} {CONTROL_OHM}"]
+        else:
+            lines.append(f"V{net.upper()} {net} 0 {value}")
+    lines += [
+        "",
+        "* RAMP GATED BY STOP1 AS IN THE SLOT CONTROLLER",
+        f"VRGATE ramp1_gate_n 0 {pwl(merged(windows['ramp1_gate']), stop, inverted=True)}",
+        "XRAMP1 ramp1_gate_n stop1 0 0 vdd vdd ramp1 sky130_fd_sc_hd__nor2_2",
+        "XRAMP1B ramp1 0 0 vdd vdd ramp1_b sky130_fd_sc_hd__inv_1",
+        "",
+        f".ic v(vcm)={vcm:.6f} v(rs_a)={vcm:.6f} v(rs_b)={vcm:.6f} v(xint1.b)={vcm:.6f} "
+        f"v(vref)={vcm - vr:.6f} v(o1)={vcm + vf_start:.6f}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(o1) v(rs_b) v(stop1) v(vcm) v(vref)",
+        f"tran 0.1n {stop:.6e} 0 0.5n",
+        "wrdata transfer.txt v(o1) v(rs_b) v(stop1) v(vcm) v(vref)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def zcd_deck(env):
+    text = (modbench.ROOT / "benches" / "zcd.sp").read_text().splitlines()
+    lines, _ = deck_head(env, text[0])
+    return "\n".join(lines + text[1:]) + "\n"
+
+
+# RUNS
+
+def figures(log, names, optional=()):
+    found = {}
+    for name in list(names) + list(optional):
+        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", log, re.M | re.I)
+        if match is None or not math.isfinite(float(match.group(1))):
+            if name in optional:
+                continue
+            raise modbench.BenchError(f"{name} is missing from the detector bench")
+        found[name] = float(match.group(1))
+    return found
+
+
+def reference(env, instances):
+    log = modbench.run(reference_deck(env, instances), env["dir"] / "reference", "reference")
+    ki = modbench.printed(log, "ki_ua") * 1e-6
+    cs = modbench.printed(log, "cs_pf") * 1e-12
+    vcm = modbench.printed(log, "vcm_v")
+    if ki <= 0 or cs <= 0:
+        raise modbench.BenchError(f"kI of {ki * 1e6:g} uA or Cs of {cs * 1e12:g} pF is not usable")
+    rref_loaded = 1.0 / (1.0 / modbench.RREF_OHM + modbench.FS_HZ * cs)
+    return {"ki": ki, "cs": cs, "vcm": vcm, "vr": ki * rref_loaded}
+
+
+def transfer(env, instances, rs, ref):
+    """Change of the state across Cf (O1 - Z1) for Y1 = 1 then Y1 = 0, read in s5 where X and Z sit at VCM.
+
+    The 0.1 uF holds VREF where it starts, but VCM is free to move a few mV in the deck, so the reference step
+    is returned as a gain on the deck's own VCM - VREF."""
+    u_guess = modbench.G_ESTIMATE * modbench.RAMP_A * rs
+    folder = env["dir"] / f"transfer_{int(rs)}"
+    modbench.run(transfer_deck(env, instances, rs, ref["vr"], ref["vcm"], u_guess + 0.5 * ref["vr"]), folder,
+                 "transfer")
+    w = measure.read_wrdata(folder / "transfer.txt", ["o1", "rs_b", "stop1", "vcm", "vref"])
+    at = [(0.9 + CYCLE_SLOTS * n) * SLOT for n in range(3)]
+    vf = measure.sample(w["time"], w["o1"] - w["rs_b"], at)
+    vr_deck = measure.mean_over(w["time"], w["vcm"] - w["vref"], at[0], at[-1])
+    stopped = measure.sample(w["time"], w["stop1"], [(6.9 + CYCLE_SLOTS * n) * SLOT for n in range(2)])
+    if np.any(stopped < 0.5 * env["vdd"]):
+        raise modbench.BenchError(f"the first detector did not stop the ramp at {rs:g} Ohm")
+    step_one, step_zero = np.diff(vf)
+    return {"u": 0.5 * (step_one + step_zero), "reference_gain": 0.5 * (step_zero - step_one) / vr_deck}
+
+
+# LOOP
+
+def main():
+    env = modbench.corner()
+    instances = top_instances()
+    ref = reference(env, instances)
+
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        zcd_future = pool.submit(modbench.run, zcd_deck(env), env["dir"] / "zcd", "zcd")
+        noise_future = pool.submit(ramp_noise, env, instances)
+        futures = [pool.submit(transfer, env, instances, rs, ref) for rs in RS_POINTS]
+        steps = [future.result() for future in futures]
+        detector = figures(zcd_future.result(), ZCD_FIGURES, optional=["offset_net_mv"])
+        frequency, ramp_density, ratio_density = noise_future.result()
+
+    # TRANSFERS
+    rs = np.array(RS_POINTS)
+    u = np.array([step["u"] for step in steps])
+    reference_gain = np.array([step["reference_gain"] for step in steps])
+    if np.any(reference_gain <= 0) or np.any(np.diff(u) <= 0):
+        raise modbench.BenchError("the transfers do not give a rising u(Rs) with a positive reference step")
+    vr = float(ref["vr"] * reference_gain.mean())
+    curvature, slope, offset = np.polyfit(rs, u, 2)
+    fit_residual = u - np.polyval([curvature, slope, offset], rs)
+    for point, value, gain in zip(rs, u, reference_gain):
+        print(f"u at {point:g} Ohm: {value * 1e3:.4f} mV, reference gain {gain:.5f}", file=sys.stderr)
+    print(f"cs_pf = {ref['cs'] * 1e12:.4f}")
+    print(f"ki_ua = {ref['ki'] * 1e6:.4f}")
+    print(f"vr_mv = {ref['vr'] * 1e3:.3f}")
+    print(f"reference_gain = {reference_gain.mean():.5f}")
+    print(f"g = {slope / modbench.RAMP_A:.5f}")
+    print(f"offset_mv = {offset * 1e3:.3f}")
+    print(f"curvature_uv_per_kohm2 = {curvature * 1e12:.3f}")
+    print(f"fit_residual_uv = {np.max(np.abs(fit_residual)) * 1e6:.3f}")
+    print(f"range_mv = {(u[-1] - u[0]) * 1e3:.3f}")
+
+    # NOISE AT Z, PER DECISION
+    temp = env["temp"]
+    band = detector["noise_band_mhz"] * 1e6
+    kt_c = modulator.kt_c_rms(temp, ref["cs"])
+    detector_rms = detector["noise_decision_uv"] * 1e-6
+    sensor = np.array([modulator.thermal_rms(temp, value, band) for value in rs])
+    # The ramp current noise reaches Z as G*Rs times the current. Below the corner of Rref and its 0.1 uF,
+    # VREF follows kI, so only the noise of I - 4 kI counts there.
+    gain = slope / modbench.RAMP_A
+    corner_hz = 1.0 / (2 * math.pi * ref["vr"] / ref["ki"] * modbench.CREF_F)
+    ramp_slow = gain * rs.max() * modulator.combined(
+        band_rms(frequency, ratio_density, frequency[0], corner_hz),
+        band_rms(frequency, ramp_density, corner_hz, OUTPUT_BAND_HZ))
+    ramp = gain * rs * band_rms(frequency, ramp_density, OUTPUT_BAND_HZ, band)
+    decision = np.array([modulator.combined(kt_c, detector_rms, *terms) for terms in zip(sensor, ramp)])
+    slow = ramp_slow
+    print(f"kt_c_uv = {kt_c * 1e6:.3f}")
+    print(f"detector_uv = {detector_rms * 1e6:.3f}")
+    print(f"sensor_uv = {sensor[-1] * 1e6:.3f}")
+    print(f"ramp_uv = {ramp[-1] * 1e6:.3f}")
+    print(f"ramp_slow_uv = {ramp_slow * 1e6:.3f}")
+    print(f"decision_uv = {decision[-1] * 1e6:.3f}")
+    print(f"output_uv = {modulator.output_rms(decision[-1], slow) * 1e6:.3f}")
+    print("slow in-band terms of the detector (1/f residual) and of VCM are not simulated here and count as zero",
+          file=sys.stderr)
+    for name in ("td_ns", "delta_mv", "offset_net_mv"):
+        if name in detector:
+            print(f"zcd_{name} = {detector[name]:.4f}")
+
+    # RESOLUTION, LINEARITY AND GAIN
+    span_at_z = float(u[-1] - u[0])
+    estimate = min(modulator.estimated_resolution(span_at_z, value, slow) for value in decision)
+    seed_name = f"model/{os.environ.get('SIGNOFF_CORNER') or 'tt'}/{os.environ.get('SIGNOFF_SEED') or 'nominal'}"
+    simulated = modulator.simulated_resolution(u / vr, decision / vr, slow / vr, seed_name, OUTPUTS)
+    readings = simulated["means"]
+    for point, reading, bits in zip(rs, readings, simulated["bits"]):
+        print(f"loop at {point:g} Ohm: reading {reading:.6f}, {bits:.3f} bits", file=sys.stderr)
+    print(f"resolution_estimate_bits = {estimate:.3f}")
+    print(f"Resolution below is an estimate from .noise and kT/C: the loop and sinc3 run with the block noise "
+          f"injected per decision (seed {seed_name}).")
+    print(f"resolution_bits = {simulated['resolution_bits']:.3f}")
+    print(f"inl_pct = {modulator.straight_line_deviation_pct(rs, readings):.4f}")
+    print(f"gain_error_pct = {modulator.gain_error_pct(rs, readings, K_RATIO, modbench.RREF_OHM):.3f}")
+
+
+if __name__ == "__main__":
+    modbench.run_bench("model", main)

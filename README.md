@@ -61,14 +61,25 @@ value.
 
 ### Specification rows
 
+Figures from `signoff sim signoff/obelus.toml BENCH --corner C` on the schematic of this design (no layout yet).
+
 | row | limit | tt, 1.8 V, 27 C | ss, 1.62 V, -40 C | ff, 1.98 V, 125 C | run |
 |---|---|---|---|---|---|
-| mean_2k5 (transistors) | 0.67 to 0.73 | 0.693 | | | `tran` at 2.5 kOhm |
-| power (transistors) | below 250 uW | 117.1 uW | | | `tran` at 2.5 kOhm, bench current included |
-| preset_margin (transistors) | at least 50 mV | 271.4 mV | 226.8 mV | 297.1 mV | `preset`, least over both integrators and bits at 0.5 and 4.5 kOhm |
-| ramp_crossing (transistors) | at least 0 ns | 159.0 ns | 149.5 ns | 157.6 ns | `preset`, as above |
-| trim_drift (transistors) | at most 3 % of range | 0 (the trim conditions) | 0.29 % | 22.6 % (unmet, pending) | `trim`, 0.5, 2.5 and 4.5 kOhm at 1.8 V, 27 C on the corner's die, 2.5 kOhm at the corner |
-| resolution, nonlinearity, model_agreement (model) | | pending | pending | pending | the model is not built yet |
+| mean_2k5 (transistors) | 0.67 to 0.73 | 0.698 | | | `tran` at 2.5 kOhm |
+| power (transistors) | below 250 uW | 110.2 uW | | | `tran` at 2.5 kOhm, bench current counted once |
+| preset_margin (transistors) | at least 50 mV | 273.3 mV | 259.5 mV | 349.6 mV | `preset` |
+| ramp_crossing (transistors) | at least 0 ns | 150.6 ns | 158.3 ns | 158.6 ns | `preset` |
+| trim_drift (transistors) | at most 3 % of range | not run (its own trim condition) | 0.91 % | 3.82 % (unmet, pending) | `trim` |
+| startup (transistors) | at most 20 us | 2.46 us | 2.52 us | 2.32 us | `startup`, worst of a 1 us and a 100 us supply ramp |
+| resolution (model) | at least 12 bit | 8.86 bit (unmet) | 8.69 bit (unmet) | 8.98 bit (unmet) | `model` |
+| nonlinearity (model) | at most 0.1 % of range | 0.068 % | 0.025 % | 0.072 % | `model` |
+| gain error, untrimmed (model) | stretch, within 3 % | -0.79 % | 0.69 % | -2.11 % | `model` |
+
+The model bench runs five transfers of the first integrator with its detector (reltol 1e-5), the detector bench
+and the kI and Cs runs at the corner, then the loop equations and a sinc3 decimator at OSR 128. Its resolution is
+an estimate from .noise and kT/C. At tt a decision carries 152 uV from the detector (its .noise integral with
+the 1/f), 141 uV from the ramp-source units, 77 uV from the sensor through the detector's band and 29 uV of
+kT/Cs, and the ramp source adds 41 uV of in-band 1/f at the output, against 4.9 uV for 12 bits.
 
 ### Block figures
 
@@ -89,6 +100,7 @@ value.
 ## Use
 
     make sim RS=2500 CORNER=ss VDD=1.62 TEMP=-40    # 80 cycles of the whole modulator, windowed mean
+    make model CORNER=ff_1v98_125                   # model bench at one corner
     make test                                       # pytest, block benches at three corners, signoff run
 
 `make sim` takes the corner by process (tt, ss or ff) and defaults to tt, that corner's supply and temperature,
