@@ -117,25 +117,11 @@ SIGNOFF OPEN means that everything that failed is on the pending list below, and
 ## Pending
 
 `signoff/pending` lists every row that is not met, with its figure and reason, and every part of the
-specification that is not built yet. CI prints it on every run.
-
-Not met yet:
-
-- trim_drift at ff, 1.98 V, 125 C: the trimmed 2.5 kOhm reading moves by 22.6 % of range. The reading rises by
-  0.072 from 1.8 V, 27 C to 1.98 V, 125 C on the ff die, and the cause is not found yet.
-- The transient at ss, 1.62 V, -40 C stops on its own check: the 0.1 uF still carries -68.9 nA over the window, so
-  the pre-run's solved Vr (112.0 mV) is off there. Only model_agreement uses that run at ss.
-
-- The slot-controller bench at ss, 1.62 V, -40 C reads 16 wrong samples: BCM, BREF, DH2, DL2 and SMP2T_B have
-  not settled 3 ns after some of their edges. It reads none at tt and ff.
-
-Not built yet: the Python model of the modulator (so resolution, nonlinearity and model_agreement have no figure),
-the noise and drift budget, the sinc3 decimator with its bench and flow, the layout of the first integrator and
-detector with its extracted rerun, the planted faults, the mismatch run, the PTAT tail of the detectors with its
-start-up bench, the datasheet, and the crossing runs of the block benches.
-
-The 96-cycle run takes about 15 CPU-minutes at tt, against the 5 that the plan budgets, because the slot
-controller's 504 transistors switch on every MCLK edge. CI took 53 minutes on eight cores.
+specification that is not built yet. CI prints it on every run. Not met yet: resolution at every corner (8.7 to
+9.0 bits against 12, the detector and the ramp-source units are the largest terms) and trim_drift at ff, 1.98 V,
+125 C (3.82 % of range against 3). Not built yet: the chopped detector, quieter ramp-source units, the budget
+split, the linearity and crossing sweeps, the decimator with its flow, the layout with its extracted rerun, the
+planted faults and the datasheet. The CI time of this design is not measured yet.
 
 ## Notes
 
