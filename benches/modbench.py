@@ -27,8 +27,8 @@ DELTA2_ESTIMATE = 0.05
 A2 = 0.25
 RS_MIN, RS_MAX = 500.0, 4500.0
 
-PROBES = ["bit", "y1", "vcm", "vref", "ivdd", "ivref", "icref", "o1", "z1"]
-VECTORS = ["v(bit)", "v(xdut.y1)", "v(vcm)", "v(vref)", "i(vdd)", "i(vmref)", "i(vmcref)", "v(xdut.o1)", "v(rs_b)"]
+PROBES = ["bit", "y1", "vcm", "vref", "ivdd", "ivref", "icref"]
+VECTORS = ["v(bit)", "v(xdut.y1)", "v(vcm)", "v(vref)", "i(vdd)", "i(vmref)", "i(vmcref)"]
 
 
 class BenchError(RuntimeError):

@@ -158,22 +158,31 @@ def merged(windows):
 
 # DECKS
 
+def int1_held(instances, ramp_on):
+    """Supply, bias current, bias block and first integrator, its controls held by static sources.
+
+    With ramp_on the ramp is steered into O1, otherwise into the dump."""
+    statics = {"xcm": "{vdd}", "bcm": "{vdd}", "bref": "0", "pre1_b": "{vdd}",
+               "ramp1": "{vdd}" if ramp_on else "0", "ramp1_b": "0" if ramp_on else "{vdd}"}
+    return [
+        "VDD vdd 0 {vdd}",
+        f"IB vdd ibias {modbench.IBIAS_A}",
+        block_line(instances, "xbias"),
+        block_line(instances, "xint1"),
+        f"RS rs_a rs_b {modbench.RS_MAX}",
+        *[f"V{net.upper()} {net} 0 {level}" for net, level in statics.items()],
+    ]
+
+
 def reference_deck(env, instances):
     """Operating point of kI into VREF, and Cs from a short AC run on its own MIM units."""
     lines, netlist = deck_head(env, "* OBELUS-RATIO kI and Cs at the corner")
     caps = [f"XCS{index} cs_top 0 sky130_fd_pr__cap_mim_m3_1 {size}"
             for index, size in enumerate(sampling_capacitors(netlist))]
-    bias, int1 = block_line(instances, "xbias"), block_line(instances, "xint1")
-    statics = {"xcm": "{vdd}", "bcm": "{vdd}", "bref": "0", "pre1_b": "{vdd}", "ramp1": "0", "ramp1_b": "{vdd}"}
     lines += [
-        "VDD vdd 0 {vdd}",
-        f"IB vdd ibias {modbench.IBIAS_A}",
-        bias,
-        int1,
+        *int1_held(instances, ramp_on=False),
         f"RREF vcm vref_r {modbench.RREF_OHM}",
         "VMREF vref_r vref 0",
-        f"RS rs_a rs_b {modbench.RS_MAX}",
-        *[f"V{net.upper()} {net} 0 {level}" for net, level in statics.items()],
         "",
         "* SAMPLING CAPACITOR ALONE",
         f"VCS cs_top 0 dc 0 ac 1",
@@ -228,15 +237,8 @@ def ramp_noise_deck(env, instances):
     O1 reads -I*SENSE_OHM and VREF reads -kI*4*SENSE_OHM, so v(o1, vref) carries the noise of I - 4 kI that
     the ratio sees below the corner of Rref and its 0.1 uF."""
     lines, _ = deck_head(env, "* OBELUS-RATIO ramp source noise")
-    bias, int1 = block_line(instances, "xbias"), block_line(instances, "xint1")
-    statics = {"xcm": "{vdd}", "bcm": "{vdd}", "bref": "0", "pre1_b": "{vdd}", "ramp1": "{vdd}", "ramp1_b": "0"}
     lines += [
-        "VDD vdd 0 {vdd}",
-        f"IB vdd ibias {modbench.IBIAS_A}",
-        bias,
-        int1,
-        f"RS rs_a rs_b {modbench.RS_MAX}",
-        *[f"V{net.upper()} {net} 0 {level}" for net, level in statics.items()],
+        *int1_held(instances, ramp_on=True),
         f"VO1 o1_level 0 dc {{0.49*vdd + {RAMP_O1_ABOVE_VCM}}} ac 1",
         f"RSENSE o1_level o1 {SENSE_OHM} noisy=0",
         "VKI ki_level 0 dc {0.49*vdd - 0.1}",
