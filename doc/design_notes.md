@@ -66,3 +66,17 @@ Failures met while building the first transistor-level modulator, with their cau
   at the start of s0 gates the s4 to s7 windows.
 - **Slot controller: preset and ramp on one edge.** The ramp could start while the preset was still on. Fix:
   the RAMP gate waits for the PRE_B output itself.
+
+## Second design
+
+- **Preset leakage at ff.** A 4/0.15 pfet_01v8 with gate and source at VDD leaked 109 nA into O1 at ff, 1.98 V,
+  125 C. Fix: the presets are 6/0.5 and 2/0.5, which the leak bench reads at 0.035 nA and 0.012 nA there.
+- **Transfer gate into Z2.** The LVT PMOS from T to Z2 sat at Vgs = 0 while T followed O1 to VDD in the preset.
+  Fix: a regular 8/0.5 PMOS. The NMOS carries the crossing near VCM.
+- **X switch and B switches at ss.** The 2/0.15 X switch was 8.8 kOhm at ss, and the two 160 um B switches
+  differed by 42 Ohm there. Fix: X is 16/0.15, B is 800 um to VCM and 256 um to VREF, with a buf_8 on BCM. The
+  wider B switches leak 11 nA to the substrate at ff, which stays listed until judged.
+- **Leak bench load.** The stand-in for the second detector's input was drawn diode-connected, which pulled Z2
+  down by 0.65 V in four slots. Fix: only its gate sits on Z2.
+- **Start-up deck.** A string comparison inside a ngspice `foreach` stopped the control block. Fix: one loop a
+  ramp.
