@@ -121,7 +121,10 @@ specification that is not built yet. CI prints it on every run. Not met yet: res
 9.0 bits against 12, the detector and the ramp-source units are the largest terms) and trim_drift at ff, 1.98 V,
 125 C (3.82 % of range against 3). Not built yet: the chopped detector, quieter ramp-source units, the budget
 split, the linearity and crossing sweeps, the decimator with its flow, the layout with its extracted rerun, the
-planted faults and the datasheet. The CI time of this design is not measured yet.
+planted faults and the datasheet. The 16-sample mismatch run at tt gives untrimmed gain errors from -7.9 to
+2.6 % (CI's `signoff run`), six samples outside the 3 % stretch goal.
+
+CI took 1192 s on eight cores on a clean clone of this design, with an empty HOME.
 
 ## Notes
 
