@@ -32,30 +32,46 @@ let settle_fast = 0
 let settle_slow = 0
 let settled = 1
 foreach node nbias_f ncasc_f pbias_f pcasc_f
+  let final = 0
   let final = v($node)[length(v($node)) - 1]
   if abs(final) < 0.1
-    echo "ERROR: $node ends near 0 V, the bias loop did not start"
+    echo "ERROR: $node ends near 0 V or is missing, the bias loop did not start"
     let settled = 0
   end
   let error = abs(v($node) - final) / abs(final) - 0.01
+  let tout = -1
   meas tran tout when error=0 cross=last
+  if tout < 0
+    echo "ERROR: no settling time for $node"
+    let settled = 0
+  end
   if tout - 1u > settle_fast
     let settle_fast = tout - 1u
   end
 end
 foreach node nbias_s ncasc_s pbias_s pcasc_s
+  let final = 0
   let final = v($node)[length(v($node)) - 1]
   if abs(final) < 0.1
-    echo "ERROR: $node ends near 0 V, the bias loop did not start"
+    echo "ERROR: $node ends near 0 V or is missing, the bias loop did not start"
     let settled = 0
   end
   let error = abs(v($node) - final) / abs(final) - 0.01
+  let tout = -1
   meas tran tout when error=0 cross=last
+  if tout < 0
+    echo "ERROR: no settling time for $node"
+    let settled = 0
+  end
   if tout - 100u > settle_slow
     let settle_slow = tout - 100u
   end
 end
-let settle_us = 1e6 * (settle_fast > settle_slow ? settle_fast : settle_slow)
+* The ternary operator of ngspice's control language picked the wrong operand here, so take the larger by if.
+let settle_us = 1e6 * settle_slow
+if settle_fast > settle_slow
+  let settle_us = 1e6 * settle_fast
+end
 let fast_us = 1e6 * settle_fast
 let slow_us = 1e6 * settle_slow
 echo "settle_fast_us = $&fast_us"

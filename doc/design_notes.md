@@ -80,3 +80,8 @@ Failures met while building the first transistor-level modulator, with their cau
   down by 0.65 V in four slots. Fix: only its gate sits on Z2.
 - **Start-up deck.** A string comparison inside a ngspice `foreach` stopped the control block. Fix: one loop a
   ramp.
+- **Start-up deck, larger of two.** Its stand-in test (a fast settling time of 3 us against a slow one of 9 us)
+  printed 3 us: the control language's `a > b ? a : b` returned the wrong operand. A missing node also kept the
+  last line's settling time. Fix: the larger is taken by an `if`, and a line that is missing or gives no
+  crossing clears `settled`, so no `settle_us` is printed. The figures of this design did not change, because
+  the slow ramp settles before its end at every corner.
