@@ -43,8 +43,14 @@ signoff:
 model:
 	signoff sim signoff/obelus.toml model --corner $(CORNER) --samples 0 --out build/model-$(CORNER)
 
-budget layout extract-sim decim datasheet crossings linearity:
+budget layout extract-sim decim datasheet crossings:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+
+linearity:
+	@mkdir -p build
+	signoff sim signoff/obelus.toml linearity --corner tt --samples 0 --out build/linearity | tee build/linearity.log
+	signoff sim signoff/obelus.toml model --corner tt --samples 0 --out build/linearity-model | tee build/linearity-model.log
+	$(PYTHON) scripts/linearity_table.py build/linearity.log build/linearity-model.log > doc/linearity.md
 
 clean:
 	rm -rf build

@@ -102,3 +102,21 @@ def switched_conductance(pin_current_mean, ki_amps, vr_volts):
     if vr_volts <= 0:
         raise MeasureError("Vr must be positive")
     return (ki_amps - pin_current_mean) / vr_volts
+
+
+# CHARGE BALANCE
+
+def charge_balanced_mean(bits, state_start, state_end, vr):
+    """Mean of a uniform window of bits, made exact by the first integrator's state at both ends.
+
+    Over N transfers X1 moves by N*u - sum(v), with v = 2*bit - 1 and X1 in units of Vr, so the reading
+    (1 + u)/2 is the plain mean plus the state's move over 2*N*Vr."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size < 2:
+        raise MeasureError("a window needs at least two bits")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError("bits must be 0 or 1")
+    if not vr > 0:
+        raise MeasureError("Vr must be positive")
+    return float(bits.mean() + (state_end - state_start) / (2 * bits.size * vr))
+

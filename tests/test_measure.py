@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import loop
 import measure
 
 
@@ -123,3 +124,26 @@ def test_read_wrdata_rejects_missing_and_garbled_files(tmp_path):
     path.write_text("0 1 0 2\n1e-9 2 1e-9 nan\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(path, ["a", "b"])
+
+
+# CHARGE BALANCE
+
+@pytest.mark.parametrize("u", [-0.8, -0.1, 0.37, 0.9])
+def test_charge_balanced_mean_is_exact_on_the_loop(u):
+    bits, x1, _ = loop.run_loop(u, 200, a2=0.25)
+    start, count = 40, 64
+    # the transfer into x1[n] used the bit of two cycles before
+    used = bits[start - 1:start + count - 1]
+    vr = 0.11
+    reading = measure.charge_balanced_mean(used, x1[start] * vr, x1[start + count] * vr, vr)
+    assert reading == pytest.approx((1 + u) / 2, abs=1e-12)
+    assert abs(used.mean() - (1 + u) / 2) > 1e-4
+
+
+def test_charge_balanced_mean_refuses_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.charge_balanced_mean([0, 1, 2], 0.0, 0.0, 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.charge_balanced_mean([0, 1, 1], 0.0, 0.0, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.charge_balanced_mean([1], 0.0, 0.0, 0.1)
