@@ -43,7 +43,10 @@ signoff:
 model:
 	signoff sim signoff/obelus.toml model --corner $(CORNER) --samples 0 --out build/model-$(CORNER)
 
-budget layout extract-sim decim datasheet crossings linearity:
+budget:
+	$(PYTHON) scripts/budget_table.py --corner $(CORNER)
+
+layout extract-sim decim datasheet crossings linearity:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

@@ -158,12 +158,13 @@ def merged(windows):
 
 # DECKS
 
-def int1_held(instances, ramp_on):
+def int1_held(instances, ramp_on, levels=None):
     """Supply, bias current, bias block and first integrator, its controls held by static sources.
 
-    With ramp_on the ramp is steered into O1, otherwise into the dump."""
+    With ramp_on the ramp is steered into O1, otherwise into the dump. Levels overrides single controls."""
     statics = {"xcm": "{vdd}", "bcm": "{vdd}", "bref": "0", "pre1_b": "{vdd}",
                "ramp1": "{vdd}" if ramp_on else "0", "ramp1_b": "0" if ramp_on else "{vdd}"}
+    statics.update(levels or {})
     return [
         "VDD vdd 0 {vdd}",
         f"IB vdd ibias {modbench.IBIAS_A}",
@@ -287,10 +288,29 @@ def band_rms(frequency, density, low, high):
     return float(math.sqrt(np.sum(0.5 * (s[1:] + s[:-1]) * np.diff(f))))
 
 
-def transfer_deck(env, instances, rs, vr, vcm, vf_start, bits=(1, 0)):
+def reference_corner_hz(ref):
+    """Corner of the loaded Rref and its 0.1 uF."""
+    return 1.0 / (2 * math.pi * ref["vr"] / ref["ki"] * modbench.CREF_F)
+
+
+def ramp_terms(frequency, ramp_density, ratio_density, gain, rs, ref, band):
+    """Ramp-source noise at Z: per decision at each sensor value, and the slow in-band term at the largest.
+
+    The ramp current noise reaches Z as G*Rs times the current. Below the corner of Rref and its 0.1 uF,
+    VREF follows kI, so only the noise of I - 4 kI counts there."""
+    rs = np.asarray(rs, dtype=float)
+    corner_hz = reference_corner_hz(ref)
+    slow = gain * rs.max() * modulator.combined(
+        band_rms(frequency, ratio_density, frequency[0], corner_hz),
+        band_rms(frequency, ramp_density, corner_hz, OUTPUT_BAND_HZ))
+    return gain * rs * band_rms(frequency, ramp_density, OUTPUT_BAND_HZ, band), slow
+
+
+def transfer_deck(env, instances, rs, vr, vcm, vf_start, bits=(1, 0), probes=()):
     """One precharge and transfer of the first integrator per bit, ramp stopped by its own detector."""
     lines, _ = deck_head(env, "* OBELUS-RATIO first integrator transfers")
     windows, stop = control_windows(bits)
+    vectors = " ".join(["v(o1)", "v(rs_b)", "v(stop1)", "v(vcm)", "v(vref)", *probes])
     blocks = [block_line(instances, name) for name in ("xbias", "xint1", "xzcd1", "xint2")]
     lines += [
         ".option reltol=1e-5",
@@ -327,19 +347,24 @@ def transfer_deck(env, instances, rs, vr, vcm, vf_start, bits=(1, 0)):
         "",
         ".control",
         "set num_threads=1",
-        "save v(o1) v(rs_b) v(stop1) v(vcm) v(vref)",
+        "save " + vectors,
         f"tran 0.1n {stop:.6e} 0 0.5n",
-        "wrdata transfer.txt v(o1) v(rs_b) v(stop1) v(vcm) v(vref)",
+        "wrdata transfer.txt " + vectors,
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def zcd_deck(env):
-    text = (modbench.ROOT / "benches" / "zcd.sp").read_text().splitlines()
+def bench_deck(env, name):
+    """A plain block bench of benches/, with the corner's header and the cells' netlist."""
+    text = (modbench.ROOT / "benches" / f"{name}.sp").read_text().splitlines()
     lines, _ = deck_head(env, text[0])
     return "\n".join(lines + text[1:]) + "\n"
+
+
+def zcd_deck(env):
+    return bench_deck(env, "zcd")
 
 
 # RUNS
@@ -351,7 +376,7 @@ def figures(log, names, optional=()):
         if match is None or not math.isfinite(float(match.group(1))):
             if name in optional:
                 continue
-            raise modbench.BenchError(f"{name} is missing from the detector bench")
+            raise modbench.BenchError(f"{name} is missing from the bench's log")
         found[name] = float(match.group(1))
     return found
 
@@ -429,14 +454,8 @@ def main():
     kt_c = modulator.kt_c_rms(temp, ref["cs"])
     detector_rms = detector["noise_decision_uv"] * 1e-6
     sensor = np.array([modulator.thermal_rms(temp, value, band) for value in rs])
-    # The ramp current noise reaches Z as G*Rs times the current. Below the corner of Rref and its 0.1 uF,
-    # VREF follows kI, so only the noise of I - 4 kI counts there.
     gain = slope / modbench.RAMP_A
-    corner_hz = 1.0 / (2 * math.pi * ref["vr"] / ref["ki"] * modbench.CREF_F)
-    ramp_slow = gain * rs.max() * modulator.combined(
-        band_rms(frequency, ratio_density, frequency[0], corner_hz),
-        band_rms(frequency, ramp_density, corner_hz, OUTPUT_BAND_HZ))
-    ramp = gain * rs * band_rms(frequency, ramp_density, OUTPUT_BAND_HZ, band)
+    ramp, ramp_slow = ramp_terms(frequency, ramp_density, ratio_density, gain, rs, ref, band)
     decision = np.array([modulator.combined(kt_c, detector_rms, *terms) for terms in zip(sensor, ramp)])
     slow = ramp_slow
     print(f"kt_c_uv = {kt_c * 1e6:.3f}")
