@@ -101,11 +101,59 @@ kT/Cs, and the ramp source adds 41 uV of in-band 1/f at the output, against 4.9 
 
     make sim RS=2500 CORNER=ss VDD=1.62 TEMP=-40    # 80 cycles of the whole modulator, windowed mean
     make model CORNER=ff_1v98_125                   # model bench at one corner
+    make budget CORNER=ff                           # noise, nonlinearity and drift split, drift against tt
     make test                                       # pytest, block benches at three corners, signoff run
 
 `make sim` takes the corner by process (tt, ss or ff) and defaults to tt, that corner's supply and temperature,
 and 2.5 kOhm. An unknown corner or a sensor outside 0.5 to 4.5 kOhm stops with an error. The run starts VREF at
 its loaded value from a 16-cycle pre-run, then drops 16 cycles and averages 64 under a triangular window.
+
+## Budget
+
+`make budget` runs the `budget` bench through signoff at tt and at the chosen corner (tt, ss, ff or a full corner
+name), one corner after the other, and prints every term in uV at Z, in % of the range at Z and as the bits that
+it alone would allow (range/(value*sqrt(12)), the rule of the resolution row). The bench takes every number from
+the cells and block benches as they are. A run at ff takes about 2 CPU-minutes for both corners. `signoff run`
+does not run the bench, because no row uses its figures.
+
+| term | measured by | reaches Z as |
+|---|---|---|
+| kT/Cs | Cs from an AC run of its own MIM units | per decision |
+| detector white, detector 1/f | `zcd` bench spectrum fitted as W^2 + K/f | W over the bench's band per decision; K/f from 4 kHz to the band per decision and from 1 Hz to 4 kHz at the output |
+| sensor | 4kT*4.5 kOhm over the detector band | per decision |
+| ramp source | the model bench's I and I - 4 kI spectra | as in the model bench |
+| VCM | .noise of the threshold net against VCM, int1 and bias held | per decision above 4 kHz, at the output below |
+| VREF | .noise of VCM - VREF with Rref and 0.1 uF, from their corner up | times u/Vr at 4.5 kOhm |
+| ramp-source output resistance | ramp current swept against O1, O1 at the threshold plus the loop's states | deviation of G*Rs*I from a line |
+| reference charge by bit pair | VREF charge in each cycle of six forced transfers at 2.5 kOhm | Vr moved by the pair weights of the loop's bit stream |
+| junctions on the island | charge of X along a ramp, switch open | charge given up from G*I*Rs above the settled level |
+| drift terms | `zcd` delta, threshold net, `gain` G, I and kI, `leak`, B and X switch resistance under the ramp current | at 2.5 kOhm, corner less tt |
+
+A seeded transient (40 ramps of the detector bench with a PWL white noise of the fitted density in series with
+its input) checks the detector's per-decision noise from the spread of the firing time times the slope. It agrees
+with .noise within 20 % at tt (ratio 1.085), ss (0.960) and ff (1.023), so the table keeps the .noise figures.
+
+Figures of this design:
+
+| | tt | ss, 1.62 V, -40 C | ff, 1.98 V, 125 C |
+|---|---|---|---|
+| noise at the output, all terms | 47.7 uV (8.72 bit) | 52.6 uV (8.59 bit) | 43.9 uV (8.82 bit) |
+| largest noise terms at the output | ramp source 41.9, detector 1/f 12.6, VCM 11.1, VREF 10.5 uV | ramp source 47.1, VCM 13.2, detector 1/f 12.0, VREF 12.0 uV | ramp source 36.8, detector 1/f 14.2, detector white 12.9 uV |
+| nonlinearity, sum of magnitudes | 18.2 uV (0.026 %) | 9.2 uV (0.013 %) | 26.0 uV (0.038 %) |
+| largest nonlinearity term | reference charge by bit pair, 15.7 uV | reference charge by bit pair, 8.2 uV | reference charge by bit pair, 21.7 uV |
+| drift from tt, sum of magnitudes | | 3.4 mV (5.0 % of range) | 3.2 mV (4.6 % of range) |
+| largest drift terms | | threshold offset -1.88 mV, Cs load on Rref' +0.62 mV, delta +0.41 mV, G +0.39 mV | threshold offset +1.67 mV, Cs load on Rref' -0.58 mV, G -0.51 mV, delta -0.39 mV |
+
+Some terms are bounds rather than estimates:
+
+- The VREF row counts the noise of kI above the corner of Rref and its 0.1 uF as independent of the ramp
+  current. Both come from NBIAS, so they partly cancel near that corner.
+- The detector's 1/f is extrapolated below 1 kHz, where the `zcd` bench's .noise starts, and no chopping is
+  modelled.
+- Drift is taken against tt, as the budget of the architecture is written. A trim at 1.8 V and 27 C on the same
+  die removes the process part (Cs at its cap corner, most of G), so the `trim` row sees less.
+- Leakage into O1 and the island is taken at its magnitude, and leakage from B as if B sat at VREF for the whole
+  cycle.
 
 ## Sign-off
 
@@ -119,8 +167,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list below, and
 `signoff/pending` lists every row that is not met, with its figure and reason, and every part of the
 specification that is not built yet. CI prints it on every run. Not met yet: resolution at every corner (8.7 to
 9.0 bits against 12, the detector and the ramp-source units are the largest terms) and trim_drift at ff, 1.98 V,
-125 C (3.82 % of range against 3). Not built yet: the chopped detector, quieter ramp-source units, the budget
-split, the linearity and crossing sweeps, the decimator with its flow, the layout with its extracted rerun, the
+125 C (3.82 % of range against 3). Not built yet: the chopped detector, quieter ramp-source units, the linearity
+and crossing sweeps, the decimator with its flow, the layout with its extracted rerun, the
 planted faults and the datasheet. The 16-sample mismatch run at tt gives untrimmed gain errors from -7.9 to
 2.6 % (CI's `signoff run`), six samples outside the 3 % stretch goal.
 
