@@ -1,5 +1,6 @@
 SHELL := /bin/bash
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 RS ?= 2500
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
@@ -33,7 +34,7 @@ blocks:
 	done; for pid in $$pids; do wait $$pid || status=1; done; \
 	for corner in $(CORNERS); do grep -v '^Not a sign-off' build/blocks-$$corner.log; done; exit $$status
 
-signoff:
+signoff: layout
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
@@ -46,7 +47,14 @@ model:
 budget:
 	$(PYTHON) scripts/budget_table.py --corner $(CORNER)
 
-layout extract-sim decim datasheet crossings:
+# The LVS copy of each drawn cell drops its ideal wire-load capacitors, which the extraction replaces.
+layout:
+	@mkdir -p build/gds build/lvs
+	sed '/^[Cc]/d' cells/obelus_int1.spice > build/lvs/obelus_int1.spice
+	$(LAYOUT_PYTHON) scripts/layout.py --out build/gds/obelus_int1.gds --png doc/layout_int1.png
+	signoff extract signoff/obelus_int1.toml
+
+extract-sim decim datasheet crossings:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 linearity:

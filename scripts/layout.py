@@ -1,0 +1,353 @@
+import argparse
+import os
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+CUTS = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17), "via2": (0.20, 0.20), "via3": (0.20, 0.20)}
+SD = 0.29     # source and drain strip, one licon with its gate spacing
+MARGIN = 0.35  # implant beyond the diffusion, half the gap between abutted units
+BUS = 0.3     # met2 bus height
+
+layout = db.Layout()
+layout.dbu = 0.001
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    shape = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    cell.shapes(layout.layer(*LAYERS[layer])).insert(shape)
+    return shape
+
+
+def cuts(cell, kind, x1, y1, x2, y2):
+    """An array of cuts centred in the box, which is already shrunk by the enclosures."""
+    size, space = CUTS[kind]
+    pitch = size + space
+    across = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+    up = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+    left = snap((x1 + x2 - (across - 1) * pitch - size) / 2)
+    bottom = snap((y1 + y2 - (up - 1) * pitch - size) / 2)
+    for i in range(across):
+        for j in range(up):
+            x, y = left + i * pitch, bottom + j * pitch
+            box(cell, kind, x, y, x + size, y + size)
+    return db.DBox(left, bottom, left + (across - 1) * pitch + size, bottom + (up - 1) * pitch + size)
+
+
+def via(cell, kind, x, y):
+    """One cut at (x, y) with its pads on the metals below and above, each wide enough for its enclosure rules."""
+    size = CUTS[kind][0]
+    below, above = {"via1": ("met1", "met2"), "via2": ("met2", "met3"), "via3": ("met3", "met4")}[kind]
+    half = size / 2
+    box(cell, kind, x - half, y - half, x + half, y + half)
+    pads = {"via1": ((0.055, 0.085), (0.085, 0.055)), "via2": ((0.085, 0.04), (0.15, 0.15)),
+            "via3": ((0.15, 0.15), (0.15, 0.15))}[kind]
+    for layer, (ex, ey) in zip((below, above), pads):
+        box(cell, layer, x - half - ex, y - half - ey, x + half + ex, y + half + ey)
+
+
+def stack(cell, x, y, top):
+    """Vias from a met2 bus at (x, y) up to met3 or met4."""
+    via(cell, "via2", x, y)
+    if top == "met4":
+        via(cell, "via3", x, y)
+
+
+def label(cell, layer, text, x, y):
+    cell.shapes(layout.layer(*LABELS[layer])).insert(db.DText(text, snap(x), snap(y)))
+
+
+# UNIT DEVICE
+class Device:
+    def __init__(self, cell, columns, gate, width, height):
+        self.cell, self.columns, self.gate, self.width, self.height = cell, columns, gate, width, height
+
+
+def mos(name, w, l, fingers, kind="n", lvt=False, tied=False, reach=0.0):
+    """A MOS with its fingers on one diffusion and the gate contacts above it. The strips alternate source and
+    drain, and each carries met1 from reach below the diffusion to its top. A tied device is a dummy, with its
+    strips and gate joined in met1."""
+    cell = layout.create_cell(name)
+    finger = snap(w / fingers)
+    pitch = l + SD
+    width = snap(fingers * pitch + SD)
+    box(cell, "diff", 0, 0, width, finger)
+    implant = "nsdm" if kind == "n" else "psdm"
+    box(cell, implant, -MARGIN, -0.13, width + MARGIN, finger + 0.13)
+    if lvt:
+        box(cell, "lvtn", -MARGIN, -0.18, width + MARGIN, finger + 0.18)
+
+    columns = []
+    for i in range(fingers + 1):
+        x = snap(i * pitch)
+        cuts(cell, "licon", x + 0.06, 0.06, x + 0.23, finger - 0.06)
+        box(cell, "li", x + 0.06, -0.02, x + 0.23, finger + 0.02)
+        cuts(cell, "mcon", x + 0.06, 0.06, x + 0.23, finger - 0.06)
+        columns.append(box(cell, "met1", x + 0.015, -reach, x + 0.275, finger))
+
+    for i in range(fingers):
+        x = snap(SD + i * pitch)
+        box(cell, "poly", x, -0.13, x + l, finger + 0.25)
+    box(cell, "poly", 0, finger + 0.25, width, finger + 0.58)
+    placed = cuts(cell, "licon", 0.1, finger + 0.33, width - 0.1, finger + 0.50)
+    box(cell, "npc", placed.left - 0.1, placed.bottom - 0.1, placed.right + 0.1, placed.top + 0.1)
+    box(cell, "li", placed.left - 0.08, finger + 0.25, placed.right + 0.08, finger + 0.58)
+    cuts(cell, "mcon", placed.left, finger + 0.33, placed.right, finger + 0.50)
+    gate = box(cell, "met1", 0, finger + 0.30, width, finger + 0.53)
+    if tied:
+        for column in columns:
+            box(cell, "met1", column.left, column.top - 0.01, column.right, gate.top)
+    return Device(cell, columns, gate, width, finger)
+
+
+def tap(cell, kind, x1, y1, x2, y2):
+    """A substrate (p) or well (n) tie with its met1."""
+    box(cell, "tap", x1, y1, x2, y2)
+    box(cell, "psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    placed = cuts(cell, "licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
+    box(cell, "li", placed.left - 0.08, placed.bottom - 0.08, placed.right + 0.08, placed.top + 0.08)
+    contacts = cuts(cell, "mcon", placed.left, placed.bottom, placed.right, placed.top)
+    return box(cell, "met1", contacts.left - 0.06, contacts.bottom - 0.06, contacts.right + 0.06, contacts.top + 0.06)
+
+
+class Placed:
+    """A device instance in the top cell, with its strips, gate and height in top coordinates."""
+
+    def __init__(self, top, device, x, y, flip=False):
+        trans = db.DCplxTrans(1, 0, flip, snap(x), snap(y))
+        top.insert(db.DCellInstArray(device.cell.cell_index(), trans))
+        self.columns = [trans * column for column in device.columns]
+        self.gate = trans * device.gate
+        self.bottom, self.top = (snap(y) - device.height, snap(y)) if flip else (snap(y), snap(y) + device.height)
+        self.left, self.right = snap(x), snap(x) + device.width
+
+
+def bus(cell, y, x1, x2):
+    return box(cell, "met2", x1, y, x2, y + BUS)
+
+
+def tie(cell, column, rail):
+    """A via1 where a device strip crosses a met2 bus."""
+    via(cell, "via1", column.center().x, rail.center().y)
+
+
+# MIM ARRAY
+def mim_block(cell, x, y, side=25.0, gap=2.0):
+    """Four cap_mim_m3_1 units in two by two on one met3 bottom plate, top plates joined in met4."""
+    step = side + gap
+    for i in range(2):
+        for j in range(2):
+            left, bottom = x + i * step, y + j * step
+            box(cell, "capm", left, bottom, left + side, bottom + side)
+            box(cell, "met4", left, bottom, left + side, bottom + side)
+            for a in range(10):
+                for b in range(10):
+                    cx, cy = left + 1.0 + a * 2.5, bottom + 1.0 + b * 2.5
+                    box(cell, "via3", cx, cy, cx + 0.2, cy + 0.2)
+    middle = side / 2
+    box(cell, "met4", x + side, y + middle - 1, x + step, y + middle + 1)
+    box(cell, "met4", x + side, y + step + middle - 1, x + step, y + step + middle + 1)
+    box(cell, "met4", x + middle - 1, y + side, x + middle + 1, y + step)
+    box(cell, "met4", x + step + middle - 1, y + side, x + step + middle + 1, y + step)
+    return box(cell, "met3", x - 0.5, y - 0.5, x + step + side + 0.5, y + step + side + 0.5)
+
+
+def draw(unit_w=5.0, unit_l=1.0, unit_fingers=1, cascode_l=0.5):
+    top = layout.create_cell("obelus_int1")
+
+    # DEVICES
+    mirror = mos("unit_mirror", unit_w, unit_l, unit_fingers)
+    mirror_dummy = mos("unit_mirror_dummy", unit_w, unit_l, unit_fingers, tied=True)
+    cascode = mos("unit_cascode", unit_w, cascode_l, unit_fingers, lvt=True)
+    cascode_dummy = mos("unit_cascode_dummy", unit_w, cascode_l, unit_fingers, lvt=True, tied=True)
+    steer = mos("steer", 1, 0.15, 1, lvt=True, reach=1.0)
+    preset = mos("preset", 6, 0.5, 2, kind="p")
+    top_up = mos("switch_x", 16, 0.15, 4, lvt=True)
+    reset = mos("switch_bcm", 800, 0.15, 100, lvt=True)
+    precharge = mos("switch_bref", 256, 0.15, 32, lvt=True)
+
+    # SUBSTRATE TIE AND VSS
+    ground = tap(top, "p", -1.5, 0.3, 108.5, 0.8)
+    via(top, "via1", -1.1, ground.center().y)
+
+    # RAMP AND KI UNITS
+    # Two rows in the order A A B A A with a dummy at each end: the mirror row turned over so that its gates
+    # face the substrate tie, and the cascode row above it. Odd mirror strips and even cascode strips are the
+    # unit's inner node, joined by a met1 jog between the rows.
+    slot, slots = 4.0, ["dummy", "I1", "I2", "K", "I3", "I4", "dummy"]
+    row_bottom = 2.0
+    row_top = row_bottom + mirror.height + 1.1
+    jog = row_bottom + mirror.height + 0.4
+    mirror_vss = bus(top, row_bottom + mirror.height / 2 - BUS / 2, -1.3, slot * len(slots) - 0.5)
+    ramp = bus(top, row_top + 0.3, 0.5, 31.5)
+    reference = bus(top, row_top + 1.0, slot * 3, 28.9)
+    cascode_vss = bus(top, row_top + 1.8, -1.3, slot * len(slots) - 0.5)
+    box(top, "met2", -1.3, 0.35, -0.9, cascode_vss.top)
+    low, high = [], []
+    for n, name in enumerate(slots):
+        centre = slot * n + slot / 2
+        lower = Placed(top, mirror_dummy if name == "dummy" else mirror, centre - mirror.width / 2,
+                       row_bottom + mirror.height, flip=True)
+        upper = Placed(top, cascode_dummy if name == "dummy" else cascode, centre - cascode.width / 2, row_top)
+        low.append(lower)
+        high.append(upper)
+        if name == "dummy":
+            for column in lower.columns:
+                tie(top, column, mirror_vss)
+            for column in upper.columns:
+                tie(top, column, cascode_vss)
+            continue
+        for column in lower.columns[::2]:
+            tie(top, column, mirror_vss)
+        for column in upper.columns[1::2]:
+            tie(top, column, reference if name == "K" else ramp)
+        inner = lower.columns[1::2] + upper.columns[::2]
+        for column in inner:
+            box(top, "met1", column.left, min(column.top, jog), column.right, max(column.bottom, jog + 0.3))
+        box(top, "met1", min(c.left for c in inner), jog, max(c.right for c in inner), jog + 0.3)
+    for row in (low, high):
+        box(top, "met1", row[1].gate.left, row[1].gate.bottom, row[-2].gate.right, row[-2].gate.top)
+    box(top, "nsdm", low[0].left - MARGIN, row_bottom - 0.13, low[-1].right + MARGIN, row_bottom + mirror.height + 0.13)
+    box(top, "nsdm", high[0].left - MARGIN, row_top - 0.13, high[-1].right + MARGIN, row_top + cascode.height + 0.13)
+    box(top, "lvtn", high[0].left - MARGIN, row_top - 0.18, high[-1].right + MARGIN, row_top + cascode.height + 0.18)
+    label(top, "met1", "NBIAS", low[3].gate.center().x, low[3].gate.center().y)
+    label(top, "met1", "NCASC", high[3].gate.center().x, high[3].gate.center().y)
+
+    # STEERING PAIR AND PRESET
+    into = Placed(top, steer, 29.5, row_top + 1.0)
+    dump = Placed(top, steer, 30.9, row_top + 1.0)
+    tie(top, into.columns[0], ramp)
+    tie(top, dump.columns[0], ramp)
+    output = bus(top, row_top + 0.75, into.columns[1].left - 0.05, 35.7)
+    supply = bus(top, row_top + 1.3, dump.columns[1].left - 0.05, 37.6)
+    tie(top, into.columns[1], output)
+    tie(top, dump.columns[1], supply)
+    label(top, "met1", "RAMP1", into.gate.center().x, into.gate.center().y)
+    label(top, "met1", "RAMP1_B", dump.gate.center().x, dump.gate.center().y)
+
+    pull = Placed(top, preset, 34.5, row_top - 0.1)
+    well_tie = tap(top, "n", 37.0, pull.bottom, 37.5, pull.top)
+    box(top, "nwell", 34.1, pull.bottom - 0.4, 37.9, pull.top + 0.4)
+    for column in pull.columns[::2]:
+        tie(top, column, supply)
+    tie(top, pull.columns[1], output)
+    via(top, "via1", well_tie.center().x, supply.center().y)
+    label(top, "met1", "PRE1_B", pull.gate.center().x, pull.gate.center().y)
+    label(top, "met2", "VDD", 36.2, supply.center().y)
+
+    # ISLAND SWITCHES
+    x_switch = Placed(top, top_up, 41.0, 1.5)
+    b_vcm = Placed(top, reset, 45.0, 1.5)
+    b_vref = Placed(top, precharge, b_vcm.right + 1.7, 1.5)
+    island = bus(top, 2.5, x_switch.columns[1].left - 0.05, x_switch.columns[-2].right + 0.05)
+    common = bus(top, 4.5, x_switch.columns[0].left - 0.05, b_vcm.columns[-1].right + 0.05)
+    common_high = bus(top, 8.4, 44.15, b_vcm.columns[-1].right + 0.05)
+    box(top, "met2", 44.15, 4.5, 44.45, 8.7)
+    for column in x_switch.columns[::2]:
+        tie(top, column, common)
+    for column in x_switch.columns[1::2]:
+        tie(top, column, island)
+    label(top, "met1", "XCM", x_switch.gate.center().x, x_switch.gate.center().y)
+    label(top, "met2", "VCM", 44.3, 6.5)
+
+    straps = []
+    for device, rails, name in ((b_vcm, (common, common_high), "BCM"), (b_vref, (), "BREF")):
+        if not rails:
+            rails = (bus(top, 4.5, device.columns[0].left - 0.05, device.right + 0.6),
+                     bus(top, 8.4, device.columns[0].left - 0.05, device.right + 0.6))
+        plate_low = bus(top, 2.5, device.columns[1].left - 0.05, device.columns[-2].right + 0.05)
+        plate_high = bus(top, 6.5, device.columns[1].left - 0.05, device.columns[-2].right + 0.05)
+        for column in device.columns[::2]:
+            for rail in rails:
+                tie(top, column, rail)
+        for column in device.columns[1::2]:
+            for rail in (plate_low, plate_high):
+                tie(top, column, rail)
+        for column in device.columns[3:-3:12]:
+            x = column.center().x
+            box(top, "met3", x - 0.3, 2.35, x + 0.3, 13.8)
+            stack(top, x, plate_low.center().y, "met3")
+            stack(top, x, plate_high.center().y, "met3")
+            straps.append(x)
+        label(top, "met1", name, device.gate.center().x, device.gate.center().y)
+
+    # REFERENCE ROUTE
+    # VREF leaves the kI cascode on the left and the precharge switch on the right. The two ends meet on a met2
+    # track above the switches, under the Cs bottom plate.
+    end = b_vref.right + 0.3
+    box(top, "met2", end, 4.5, end + 0.3, 8.7)
+    riser = end + 1.6
+    box(top, "met2", end, 8.4, riser + 0.2, 8.7)
+    box(top, "met3", riser - 0.2, 8.35, riser + 0.2, 12.45)
+    stack(top, riser, 8.55, "met3")
+    track = box(top, "met2", 28.3, 12.05, riser + 0.2, 12.35)
+    stack(top, riser, track.center().y, "met3")
+    box(top, "met3", 28.3, reference.center().y - 0.2, 28.7, 12.45)
+    stack(top, 28.5, reference.center().y, "met3")
+    stack(top, 28.5, track.center().y, "met3")
+    label(top, "met2", "VREF", 20.0, reference.center().y)
+
+    # SAMPLING AND INTEGRATING CAPACITORS
+    feedback = mim_block(top, -2.5, 16.0)
+    mim_block(top, 52.5, 16.0)
+    # The Cs bottom plate reaches down over the switches and takes in the B straps.
+    box(top, "met3", min(straps) - 0.3, 12.8, 52.5, 13.8)
+    box(top, "met3", 52.0, 12.8, max(max(straps) + 0.3, 105.0), 16.0)
+    label(top, "met3", "RS_B", 10.0, feedback.top - 1.0)
+
+    # O1 and RS_A come down in met4 from the top plates.
+    stack(top, 33.0, output.center().y, "met4")
+    box(top, "met4", 32.5, output.center().y - 0.25, 33.5, 17.0)
+    label(top, "met4", "O1", 33.0, 10.0)
+    plate_x = x_switch.columns[1].center().x
+    stack(top, plate_x, island.center().y, "met4")
+    box(top, "met4", plate_x - 0.5, island.center().y - 0.25, plate_x + 0.5, 15.0)
+    box(top, "met4", plate_x - 0.5, 14.0, 53.8, 15.0)
+    box(top, "met4", 52.8, 14.0, 53.8, 17.0)
+    label(top, "met4", "RS_A", plate_x, 10.0)
+    label(top, "met2", "VSS", -1.1, 1.5)
+    return top
+
+
+def picture(path, gds):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    props = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    if props.is_file():
+        view.load_layer_props(str(props))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(path), 900, 720)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/gds/obelus_int1.gds")
+    parser.add_argument("--png", help="also write a picture of the layout here")
+    args = parser.parse_args()
+    top = draw()
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    bbox = top.dbbox()
+    print(f"wrote {out}: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.area():.0f} um2")
+    if args.png:
+        picture(args.png, out)
+
+
+if __name__ == "__main__":
+    main()

@@ -102,6 +102,7 @@ kT/Cs, and the ramp source adds 41 uV of in-band 1/f at the output, against 4.9 
     make sim RS=2500 CORNER=ss VDD=1.62 TEMP=-40    # 80 cycles of the whole modulator, windowed mean
     make model CORNER=ff_1v98_125                   # model bench at one corner
     make budget CORNER=ff                           # noise, nonlinearity and drift split, drift against tt
+    make layout                                     # obelus_int1's GDS, extraction and doc/layout_int1.png
     make test                                       # pytest, block benches at three corners, signoff run
 
 `make sim` takes the corner by process (tt, ss or ff) and defaults to tt, that corner's supply and temperature,
@@ -162,14 +163,22 @@ The project needs `signoff`, the sign-off tool installed on the machine (`signof
 SIGNOFF OPEN means that everything that failed is on the pending list below, and CI accepts it.
 `signoff/obelus.limits.toml` is an equal copy of the locked limits and is never edited.
 
+`signoff/obelus_int1.toml` judges the drawn first integrator (kind analog): DRC in KLayout and Magic, LVS, the
+extraction, and the sampling gain G of `benches/int1_gain.sp` at least 0.80 at the three corners on that
+extraction. It has no locked limits of its own, so its corners are copied from the modulator's. `make signoff`
+builds the layout first (about 3 s). The modulator's configuration still simulates the schematic of
+obelus_int1, wire-load estimates included. Layout notes are in `doc/design_notes.md`.
+
+![obelus_int1](doc/layout_int1.png)
+
 ## Pending
 
 `signoff/pending` lists every row that is not met, with its figure and reason, and every part of the
 specification that is not built yet. CI prints it on every run. Not met yet: resolution at every corner (8.7 to
 9.0 bits against 12, the detector and the ramp-source units are the largest terms) and trim_drift at ff, 1.98 V,
 125 C (3.82 % of range against 3). Not built yet: the chopped detector, quieter ramp-source units, the linearity
-and crossing sweeps, the decimator with its flow, the layout with its extracted rerun, the
-planted faults and the datasheet. The 16-sample mismatch run at tt gives untrimmed gain errors from -7.9 to
+and crossing sweeps, the decimator with its flow, the detector's layout, the modulator's rerun on the
+extracted first integrator, the planted faults and the datasheet. The 16-sample mismatch run at tt gives untrimmed gain errors from -7.9 to
 2.6 % (CI's `signoff run`), six samples outside the 3 % stretch goal.
 
 CI took 1192 s on eight cores on a clean clone of this design, with an empty HOME.

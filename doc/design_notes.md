@@ -85,3 +85,40 @@ Failures met while building the first transistor-level modulator, with their cau
   last line's settling time. Fix: the larger is taken by an `if`, and a line that is missing or gives no
   crossing clears `settled`, so no `settle_us` is printed. The figures of this design did not change, because
   the slow ramp settles before its end at every corner.
+
+## Layout of the first integrator
+
+`scripts/layout.py` draws obelus_int1 with klayout.db into `build/gds/obelus_int1.gds` (111.6 by 68.3 um). The
+ramp and kI units sit in two rows, mirrors below and LVT cascodes above, in the order A A B A A with a tied
+dummy at each end. Each unit is drawn by `mos(name, w, l, fingers)`, so a longer unit is a change of the
+arguments of `draw()`. The steering pair, the preset PMOS in its own well, the X switch and the two B switches
+(100 and 32 fingers of 8 um) share one substrate tie along the bottom edge. Cs and Cf are two by two arrays of
+25 um cap_mim_m3_1 units above the devices, Cf on the left over the ramp source and Cs on the right over the B
+switches. O1 and RS_A come down from the top plates in met4, and B reaches the Cs bottom plate through met3 straps
+over the B switches.
+
+The schematic's wire-load estimates (CIR, CBB, CXW, CZB and COW) are ideal capacitors, which LVS refuses.
+`make layout` therefore writes `build/lvs/obelus_int1.spice` without them, and `signoff/obelus_int1.toml` takes
+that copy as the schematic. The modulator's configuration still simulates `cells/obelus_int1.spice` with its
+estimates.
+
+| net | estimate | extracted to VSS | extracted in all |
+|---|---|---|---|
+| IR | 15 fF | 3.5 fF | 9.8 fF |
+| B | 60 fF | 45.7 fF | 509 fF |
+| RS_A | 20 fF | 6.5 fF | 245 fF |
+| RS_B | 60 fF | 41.7 fF | 274 fF |
+| O1 | 10 fF | 6.1 fF | 240 fF |
+
+Most of the rest lies beside the capacitors. Magic puts 232 fF between RS_A and B and 229 fF between O1 and
+RS_B (about 4.5 % of Cs and of Cf), and 155 fF between B and VCM in the 800 um switch.
+
+- **Units split into fingers.** The first drawing had each 5/1 unit as two fingers of 2.5 um. On the extraction
+  the `int1_gain` bench read G at 0.846, 0.828 and 0.818 (tt, ss, ff) against 0.884, 0.896 and 0.870 on the
+  schematic. The kit's models are binned by finger width, and two 2.5/1 fingers carry 3.4 % less than one 5/1
+  device at the same Vgs, while the reference unit in the bias is a single 5 um device. Fix: the units are drawn
+  with one finger, as in the schematic. G on the extraction is now 0.880, 0.891 and 0.865, within 0.6 % of the
+  schematic. The bias must use the same finger count for its reference unit when it is drawn.
+- **Capacitance beside the MIM units.** The 229 fF between O1 and RS_B looked like met4 over met3 under the
+  whole top plate. A met4 plate of stripes over the via3 rows only lowered it to 177 fF and left G unchanged, so
+  the full plate stays.
