@@ -16,7 +16,7 @@ ifdef TEMP
 SIM_ARGS += --temp $(TEMP)
 endif
 
-.PHONY: sim test pytest blocks signoff budget model layout extract-sim decim datasheet crossings linearity clean
+.PHONY: sim test pytest blocks signoff budget model gds layout extract-sim decim datasheet crossings linearity clean
 
 sim:
 	$(PYTHON) scripts/sim.py $(SIM_ARGS)
@@ -48,10 +48,12 @@ budget:
 	$(PYTHON) scripts/budget_table.py --corner $(CORNER)
 
 # The LVS copy of each drawn cell drops its ideal wire-load capacitors, which the extraction replaces.
-layout:
+gds:
 	@mkdir -p build/gds build/lvs
 	sed '/^[Cc]/d' cells/obelus_int1.spice > build/lvs/obelus_int1.spice
 	$(LAYOUT_PYTHON) scripts/layout.py --out build/gds/obelus_int1.gds --png doc/layout_int1.png
+
+layout: gds
 	signoff extract signoff/obelus_int1.toml
 
 extract-sim decim datasheet crossings:

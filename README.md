@@ -102,7 +102,7 @@ kT/Cs, and the ramp source adds 41 uV of in-band 1/f at the output, against 4.9 
     make sim RS=2500 CORNER=ss VDD=1.62 TEMP=-40    # 80 cycles of the whole modulator, windowed mean
     make model CORNER=ff_1v98_125                   # model bench at one corner
     make budget CORNER=ff                           # noise, nonlinearity and drift split, drift against tt
-    make layout                                     # obelus_int1's GDS, extraction and doc/layout_int1.png
+    make layout                                     # obelus_int1's GDS, doc/layout_int1.png and extraction
     make test                                       # pytest, block benches at three corners, signoff run
 
 `make sim` takes the corner by process (tt, ss or ff) and defaults to tt, that corner's supply and temperature,
@@ -165,7 +165,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list below, and
 
 `signoff/obelus_int1.toml` judges the drawn first integrator (kind analog): DRC in KLayout and Magic, LVS, the
 extraction, and the sampling gain G of `benches/int1_gain.sp` at least 0.80 at the three corners on that
-extraction. It has no locked limits of its own, so its corners are copied from the modulator's. `make signoff`
+extraction. A planted fault wires the kI cascode's drain to IR, which LVS must catch. It has no locked limits of
+its own, so its corners are copied from the modulator's. `make signoff`
 builds the layout first (about 3 s). The modulator's configuration still simulates the schematic of
 obelus_int1, wire-load estimates included. Layout notes are in `doc/design_notes.md`.
 
