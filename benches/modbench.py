@@ -143,10 +143,11 @@ def start_states(rs, vdd, vcm, vr):
     }
 
 
-def deck(env, cycles, states=None, extra_save=(), rs=None, operating_point=False):
+def deck(env, cycles, states=None, extra_save=(), rs=None, operating_point=False, accurate=False):
     """Text of a transient deck of the whole modulator, `cycles` cycles after the first s0.
 
-    With operating_point, the deck holds the modulator in reset and prints its DC operating point instead."""
+    With operating_point, the deck holds the modulator in reset and prints its DC operating point instead.
+    With accurate, the relative tolerance is tightened for decks whose figure is a mean of the charge."""
     rs = env["rs"] if rs is None else rs
     slot = measure.SLOT_S
     stop = slot + cycles * measure.CYCLE_S + 0.25 * slot
@@ -192,7 +193,10 @@ def deck(env, cycles, states=None, extra_save=(), rs=None, operating_point=False
     else:
         analysis = [f"tran 1n {stop:.6e} 0 2n", "wrdata wave.txt " + " ".join(VECTORS + list(extra_save))]
     # KLU took about 20 % fewer CPU-seconds than the default solver on this deck with the same bit stream.
-    lines += [".option klu", ".save " + " ".join(VECTORS + list(extra_save)), ".control", "set num_threads=1", *analysis,
+    # At the default reltol of 1e-3 each transfer's charge was off by about 2 mV at the virtual ground, and the
+    # 2.5 kOhm mean by 0.011, against 0.2 mV a transfer at 1e-4 (twice the CPU time).
+    options = ".option klu reltol=1e-4" if accurate else ".option klu"
+    lines += [options, ".save " + " ".join(VECTORS + list(extra_save)), ".control", "set num_threads=1", *analysis,
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -250,7 +254,7 @@ def reference_prerun(env, cycles=16, settle=4):
     vr_start = KI_A * RREF_OHM / (1 + RREF_OHM * FS_HZ * CS_F)
     states = start_states(env["rs"], env["vdd"], vcm, vr_start)
     folder = env["dir"] / "prerun"
-    run(deck(env, cycles, states), folder, "prerun")
+    run(deck(env, cycles, states, accurate=True), folder, "prerun")
     w = waves(folder)
     # kI alone flows in the second half of s5, once B's step at mid s5 has coupled into VREF through the
     # open switch's own capacitance and settled.
@@ -262,3 +266,32 @@ def reference_prerun(env, cycles=16, settle=4):
     g = measure.switched_conductance(pin, ki, vr_run)
     vr = measure.solve_vr(ki, g, RREF_OHM)
     return {"vcm": vcm, "vr": vr, "ki": ki, "g": g}
+
+
+# CHARGE-BALANCED READING
+
+STATE_SLOT = 5.5  # X and Z1 sit at VCM, O1 floats between transfers
+Y1_SLOT = 2.0  # middle of the transfer that Y1 steers
+STATE_PROBES = ["o1", "z1"]
+STATE_VECTORS = ["v(xdut.o1)", "v(rs_b)"]
+
+
+def balanced_reading(env, rs, reference, drop, window, name="main"):
+    """Triangular and charge-balanced means of one run at one sensor value.
+
+    Transfers drop .. drop+window-1 lie between the state read after transfer drop-1 and after the last one."""
+    env = {**env, "rs": rs}
+    folder = env["dir"] / name
+    states = start_states(rs, env["vdd"], reference["vcm"], reference["vr"])
+    run(deck(env, drop + window, states, extra_save=STATE_VECTORS, accurate=True), folder, name)
+    w = waves(folder, STATE_PROBES)
+    bits = measure.bits_from_wave(w["time"], w["bit"], first_s0(), drop + window, env["vdd"])
+    y1 = measure.bits_from_wave(w["time"], w["y1"], first_s0(), drop + window, env["vdd"], slot=Y1_SLOT)
+    at = [cycle_start(drop - 1) + STATE_SLOT * measure.SLOT_S,
+          cycle_start(drop + window - 1) + STATE_SLOT * measure.SLOT_S]
+    state = measure.sample(w["time"], w["o1"] - w["z1"], at)
+    vr = measure.mean_over(w["time"], w["vcm"] - w["vref"], cycle_start(drop), cycle_start(drop + window))
+    return {
+        "triangular": measure.windowed_mean(bits, drop, window),
+        "balanced": measure.charge_balanced_mean(y1[drop:drop + window], state[0], state[1], vr),
+    }

@@ -8,7 +8,7 @@ import measure
 import modbench
 
 TRIM_VDD, TRIM_TEMP = 1.8, 27.0
-DROP, WINDOW = 16, 64
+DROP, WINDOW = 16, 32
 RS_MID = 2500.0
 
 
@@ -25,16 +25,12 @@ def at_conditions(env, vdd, temp, name):
 
 
 def reading(env, rs, reference):
-    """Windowed mean at one sensor value, starting VREF from the pre-run of its conditions.
+    """Charge-balanced mean at one sensor value, starting VREF from the pre-run of its conditions.
 
     Vr does not depend on Rs, because Cs draws Cs*Vr from VREF in every cycle whatever the bit, so one
-    pre-run serves every sensor value at the same conditions."""
-    env = {**env, "rs": rs}
-    states = modbench.start_states(rs, env["vdd"], reference["vcm"], reference["vr"])
-    modbench.run(modbench.deck(env, DROP + WINDOW, states), env["dir"] / "main", "main")
-    w = modbench.waves(env["dir"] / "main")
-    bits = measure.bits_from_wave(w["time"], w["bit"], modbench.first_s0(), DROP + WINDOW, env["vdd"])
-    return measure.windowed_mean(bits, DROP, WINDOW)
+    pre-run serves every sensor value at the same conditions. The balance removes the window's own
+    quantization error, which under a 64-cycle triangular window reached 0.6 % of range."""
+    return modbench.balanced_reading(env, rs, reference, DROP, WINDOW)["balanced"]
 
 
 def trimmed_drift_pct(low, middle, high, corner_reading):
