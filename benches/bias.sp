@@ -15,13 +15,15 @@ Cncasc ncasc 0 50f ; gates and wire to the integrators
 * KI SINK OF THE FIRST INTEGRATOR
 Rref vcm vref 25k
 Cref vcm vref 0.1u
-XMkib ki_mid nbias 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMkic vref ncasc ki_mid 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMkib ki_mid nbias ki_src 0 sky130_fd_pr__nfet_01v8 w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XRkib ki_src 0 0 sky130_fd_pr__res_high_po w=2 l=183.29
+XMkic vref ncasc ki_mid 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * TEST UNIT
 Vdrain drain 0 0.35
-XMub unit_mid nbias 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMuc drain ncasc unit_mid 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMub unit_mid nbias unit_src 0 sky130_fd_pr__nfet_01v8 w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XRub unit_src 0 0 sky130_fd_pr__res_high_po w=2 l=183.29
+XMuc drain ncasc unit_mid 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .control
 set num_threads=1
@@ -53,21 +55,22 @@ let pkI_ua = abs(pki)*1e6
 let power_uw = vdd*(-i(Vsupply) - abs(pki))*1e6
 
 * headroom of every device meant to be saturated
-let margin = vector(14)
+let margin = vector(15)
 let margin[0] = @m.xdut.xmref.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmref.msky130_fd_pr__nfet_01v8[vdsat]
 let margin[1] = @m.xdut.xmrefc.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmrefc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let margin[2] = abs(@m.xdut.xmpref1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpref1.msky130_fd_pr__pfet_01v8[vdsat])
 let margin[3] = abs(@m.xdut.xmprefc1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmprefc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[4] = @m.xdut.xmpsink1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmpsink1.msky130_fd_pr__nfet_01v8[vdsat]
-let margin[5] = abs(@m.xdut.xmpncas.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpncas.msky130_fd_pr__pfet_01v8[vdsat])
-let margin[6] = abs(@m.xdut.xmpncasc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmpncasc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[7] = @m.xdut.xmndiode1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmndiode1.msky130_fd_pr__nfet_01v8[vdsat]
+let margin[4] = @m.xdut.xmpsink.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmpsink.msky130_fd_pr__nfet_01v8[vdsat]
+let margin[5] = abs(@m.xdut.xmpncas1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpncas1.msky130_fd_pr__pfet_01v8[vdsat])
+let margin[6] = abs(@m.xdut.xmpncasc1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmpncasc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin[7] = @m.xdut.xmncasc.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmncasc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let margin[8] = abs(@m.xdut.xmki1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmki1.msky130_fd_pr__pfet_01v8[vdsat])
 let margin[9] = abs(@m.xdut.xmkic1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmkic1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin[10] = @m.xmkib.msky130_fd_pr__nfet_01v8[vds] - @m.xmkib.msky130_fd_pr__nfet_01v8[vdsat]
 let margin[11] = @m.xmkic.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xmkic.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let margin[12] = @m.xmub.msky130_fd_pr__nfet_01v8[vds] - @m.xmub.msky130_fd_pr__nfet_01v8[vdsat]
 let margin[13] = @m.xmuc.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xmuc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin[14] = @m.xdut.xmpsinkc.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmpsinkc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let headroom_mv = vecmin(margin)*1e3
 echo "vcm = $&vcm"
 echo "vref = $&vref"

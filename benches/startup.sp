@@ -16,9 +16,9 @@ Xfast vfast 0 ibias_fast vcm_f vth_f hi_f lo_f vs2_f nbias_f ncasc_f pbias_f pca
 Xslow vslow 0 ibias_slow vcm_s vth_s hi_s lo_s vs2_s nbias_s ncasc_s pbias_s pcasc_s obelus_bias
 
 * BIAS LINE LOADS
-Cnb_f nbias_f 0 100f
+Cnb_f nbias_f 0 15p ; gates of the unit copies and wire
 Cnc_f ncasc_f 0 100f
-Cnb_s nbias_s 0 100f
+Cnb_s nbias_s 0 15p
 Cnc_s ncasc_s 0 100f
 
 .control

@@ -8,8 +8,9 @@ Vzcd vzcd 0 {vdd}
 
 * BIAS UNIT
 Inbias vdd nbias 5u
-XB1 nbias ncasc bmid 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XB2 bmid nbias 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XB1 nbias ncasc bmid 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XB2 bmid nbias bsrc 0 sky130_fd_pr__nfet_01v8 w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XRB bsrc 0 0 sky130_fd_pr__res_high_po w=2 l=183.29
 Incasc vdd ncasc 5u
 XB3 ncasc ncasc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -1,49 +1,49 @@
 .subckt obelus_bias VDD VSS IBIAS VCM VTH VDAC_HI VDAC_LO VS2 NBIAS NCASC PBIAS PCASC
 
 * REFERENCE UNIT
-XMrefc IBIAS NCASC ref_mid VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; same as the unit cascode
-XMref ref_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; same as the unit
-XRnbias IBIAS NBIAS VSS sky130_fd_pr__res_high_po w=1 l=30 ; about 10 kOhm, filters NBIAS with its capacitor
-XCnbias NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; about 2 pF
+* Every NMOS copy of the unit repeats this device, resistor and cascode, so the copies share its 0.15 V of
+* source degeneration and the mirror ratio rests on the device and resistor ratios together.
+XMrefc IBIAS NCASC ref_mid VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; same as the unit cascode
+XMref ref_mid IBIAS ref_src VSS sky130_fd_pr__nfet_01v8 w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; same as the unit
+XRref ref_src VSS VSS sky130_fd_pr__res_high_po w=2 l=183.29 ; 30 kOhm, same as the unit
+XRnbias IBIAS NBIAS VSS sky130_fd_pr__res_high_po w=1 l=1.91 ; 1 kOhm, a larger one adds its own noise to every copy
+XCnbias NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 ; 20 pF, filters the reference above about 200 kHz
 
 * PMOS REFERENCE
-* The sink has no cascode on purpose. While NCASC is still low at power-up the reference unit
-* starves, IBIAS rises and this stack pulls PBIAS down, which starts the NCASC leg.
+* The sink's cascode takes its gate from NBIAS, not NCASC, on purpose. While NCASC is still low at
+* power-up the reference unit starves, IBIAS rises and this sink pulls PBIAS down, which starts the
+* NCASC leg.
 XMpref1 pref_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; L=2 for matching, regular Vth leaves room for the cascode
 XMpref2 pref_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMprefc1 PCASC PCASC pref_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt diode keeps PCASC high
 XMprefc2 PCASC PCASC pref_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRpcasc PCASC PBIAS VSS sky130_fd_pr__res_high_po w=1 l=400 ; about 130 kOhm, sets the bottom Vds of every PMOS copy
-XMpsink1 PBIAS NBIAS pref_s1 VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; four units in series sink a quarter unit
-XMpsink2 pref_s1 NBIAS pref_s2 VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMpsink3 pref_s2 NBIAS pref_s3 VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMpsink4 pref_s3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMpsinkc PBIAS NBIAS psink_mid VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; holds the sink drain near the unit drains, NBIAS alone turns it on
+XMpsink psink_mid NBIAS psink_src VSS sky130_fd_pr__nfet_01v8 w=15 l=6 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; a quarter of the unit width
+XRpsink psink_src VSS VSS sky130_fd_pr__res_high_po w=1 l=367.69 ; 120 kOhm, four unit resistors
 
 * NCASC LEG
-XMpncas pncas_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one PMOS copy, an eighth of a unit
-XMpncasc NCASC PCASC pncas_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as the PMOS reference
-XRncasc NCASC ncasc_diode VSS sky130_fd_pr__res_high_po w=1 l=560 ; about 180 kOhm, puts the unit bottom Vds near 0.2 V
-XMndiode1 ncasc_diode ncasc_diode ncasc_s1 VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; eight units in series, unit current density
-XMndiode2 ncasc_s1 ncasc_diode ncasc_s2 VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMndiode3 ncasc_s2 ncasc_diode ncasc_s3 VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMndiode4 ncasc_s3 ncasc_diode ncasc_s4 VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMndiode5 ncasc_s4 ncasc_diode ncasc_s5 VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMndiode6 ncasc_s5 ncasc_diode ncasc_s6 VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMndiode7 ncasc_s6 ncasc_diode ncasc_s7 VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMndiode8 ncasc_s7 ncasc_diode VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The resistor holds four unit drops plus 45 mV, and the diode runs at six times the cascode's current
+* density, which adds about 75 mV. Every unit then sees about 0.12 V across its device at each corner.
+XMpncas1 pncas_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; two PMOS copies, a quarter of a unit
+XMpncas2 pncas_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpncasc1 NCASC PCASC pncas_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as the PMOS reference
+XMpncasc2 NCASC PCASC pncas_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMncasc NCASC NCASC ncasc_src VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; six times the cascode's current density
+XRncasc ncasc_src VSS VSS sky130_fd_pr__res_high_po w=1 l=478.35 ; 156 kOhm
 XCncasc NCASC VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; about 2 pF
 
 * KI SOURCE INTO VCM
 Cwire_pbias PBIAS VDD 10f ; wire to the copies
 Cwire_pcasc PCASC VDD 10f ; wire to the copies
-XMki1 ki_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8.07 l=2 ad=2.3403 as=2.3403 pd=16.72 ps=16.72 ; eight copies, 0.9 % wider to offset the quarter-unit sink shortfall
-XMki2 ki_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8.07 l=2 ad=2.3403 as=2.3403 pd=16.72 ps=16.72
-XMki3 ki_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8.07 l=2 ad=2.3403 as=2.3403 pd=16.72 ps=16.72
-XMki4 ki_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8.07 l=2 ad=2.3403 as=2.3403 pd=16.72 ps=16.72
-XMki5 ki_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8.07 l=2 ad=2.3403 as=2.3403 pd=16.72 ps=16.72
-XMki6 ki_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8.07 l=2 ad=2.3403 as=2.3403 pd=16.72 ps=16.72
-XMki7 ki_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8.07 l=2 ad=2.3403 as=2.3403 pd=16.72 ps=16.72
-XMki8 ki_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8.07 l=2 ad=2.3403 as=2.3403 pd=16.72 ps=16.72
+XMki1 ki_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; eight copies of the quarter-unit reference
+XMki2 ki_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMki3 ki_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMki4 ki_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMki5 ki_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMki6 ki_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMki7 ki_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMki8 ki_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMkic1 VCM PCASC ki_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMkic2 VCM PCASC ki_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMkic3 VCM PCASC ki_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,23 +1,28 @@
 .subckt obelus_int1 VDD VSS NBIAS NCASC VCM VREF RS_A RS_B O1 XCM BCM BREF PRE1_B RAMP1 RAMP1_B
 
 * RAMP SOURCE, FOUR UNITS OF 5 UA
-XMI1 NI1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58      ; project unit, L=1 for matching
-XMI2 NI2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMI3 NI3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMI4 NI4 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMC1 IR NCASC NI1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; LVT cascode keeps O1 down to 0.35 V
-XMC2 IR NCASC NI2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMC3 IR NCASC NI3 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMC4 IR NCASC NI4 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-CIR IR VSS 15f                                                                               ; wire, four units to the steering pair
+XMI1 NI1 NBIAS SI1 VSS sky130_fd_pr__nfet_01v8 w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; large area for 1/f noise and matching
+XMI2 NI2 NBIAS SI2 VSS sky130_fd_pr__nfet_01v8 w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMI3 NI3 NBIAS SI3 VSS sky130_fd_pr__nfet_01v8 w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMI4 NI4 NBIAS SI4 VSS sky130_fd_pr__nfet_01v8 w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XRI1 SI1 VSS VSS sky130_fd_pr__res_high_po w=2 l=183.29 ; 30 kOhm, 0.15 V of degeneration
+XRI2 SI2 VSS VSS sky130_fd_pr__res_high_po w=2 l=183.29
+XRI3 SI3 VSS VSS sky130_fd_pr__res_high_po w=2 l=183.29
+XRI4 SI4 VSS VSS sky130_fd_pr__res_high_po w=2 l=183.29
+XMC1 IR NCASC NI1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; LVT cascode keeps O1 down to 0.35 V
+XMC2 IR NCASC NI2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMC3 IR NCASC NI3 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMC4 IR NCASC NI4 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+CIR IR VSS 15f ; wire, four units to the steering pair
 
 * STEERING INTO O1 OR THE DUMP
 XMSO O1 RAMP1 IR VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; small, its charge injection lands on O1
 XMSD VDD RAMP1_B IR VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; dump keeps the cascodes biased between ramps
 
 * KI SINK AT VREF, ONE UNIT
-XMK VREF NCASC NK VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMKI NK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMK VREF NCASC NK VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMKI NK NBIAS SK VSS sky130_fd_pr__nfet_01v8 w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XRKI SK VSS VSS sky130_fd_pr__res_high_po w=2 l=183.29
 
 * PRESET OF O1
 XMP O1 PRE1_B VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58        ; L=0.5 keeps the off leakage under 1 nA at ff, 125 C

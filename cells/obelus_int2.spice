@@ -1,8 +1,9 @@
 .subckt obelus_int2 VDD VSS NBIAS NCASC VS2 VDAC_HI VDAC_LO O1 Z2 O2 SMP2T SMP2T_B SMP2B XF2 XF2_B DH2 DH2_B DL2 DL2_B PRE2_B RAMP2 RAMP2_B
 
 * RAMP SOURCE, HALF A UNIT
-XMI NI NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58         ; 2.5 uA, about 10 V/us on 0.25 pF, so a 1 V start crosses within s5
-XMC IR NCASC NI VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XMI NI NBIAS SI VSS sky130_fd_pr__nfet_01v8 w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; 2.5 uA, about 10 V/us on 0.25 pF, so a 1 V start crosses within s5
+XRI SI VSS VSS sky130_fd_pr__res_high_po w=1 l=183.26 ; 60 kOhm, the unit's drop at half its current
+XMC IR NCASC NI VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMSO O2 RAMP2 IR VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSD VDD RAMP2_B IR VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
