@@ -80,3 +80,37 @@ Failures met while building the first transistor-level modulator, with their cau
   down by 0.65 V in four slots. Fix: only its gate sits on Z2.
 - **Start-up deck.** A string comparison inside a ngspice `foreach` stopped the control block. Fix: one loop a
   ramp.
+
+## Ramp source and kI units
+
+The unit is now an nfet_01v8 of 60/6 over a 30 kOhm res_high_po (w=2, 0.15 V at 5 uA) under a 10/0.5 LVT
+cascode. The reference, the four ramp units, the kI sink and the bias bench's test units all repeat it, so the
+I/kI ratio rests on identical devices and resistors. We chose it from `.noise` runs of the ramp with its
+reference at tt: smaller units (40/4) raise the in-band 1/f, larger ones (80/8) raise the noise above a few MHz.
+
+- **Noise rising above 5 MHz.** Large units with 30 kOhm of degeneration gave 2.6 pA/rtHz at 10 MHz against
+  1.5 at 1 MHz. The unit's Cgs bypasses the resistor above about 1/(2 pi R Cgs), so the device noise returns
+  undegenerated. Fix: no larger than 60/6, which keeps 4 kHz to 8 MHz at 20 uV for 4.5 kOhm.
+- **Reference as a series-parallel array.** A 2x2 or 3x3 array of units for the reference and the kI sink cut
+  the in-band 1/f by a third, but the series stacks carried 0.2 to 1 % more or less current than a single unit,
+  and a single scaled device (W and L times 1.5 or 2) was off by 0.5 to 5 %. Fix: single identical units
+  everywhere. The reference's 1/f then stays four times correlated in I, and it sets ramp_slow_uv.
+- **Unit Vds at ff from a resistor alone.** The first NCASC leg (a cascode-density LVT diode over four unit
+  resistors and 0.1 V) left the unit at Vds = 0.10 V against a Vdsat of 0.10 V at ff, 125 C. Fix: the leg's
+  diode runs at six times the cascode's current density. The unit then sits at 0.112 to 0.121 V at every corner.
+- **PMOS kI from an uncascoded quarter sink.** The quarter-unit sink sat at PBIAS (0.44 V at ss, 1.1 V at ff), so
+  the PMOS kI came out 1.2, 0.7 and 2.6 % high at tt, ss and ff. Fix: an LVT cascode gated by NBIAS, not NCASC,
+  so start-up is unchanged. The PMOS kI now matches the NMOS kI within 0.5 % without a width trim.
+- **Detector tail without room at ss.** A scaled degenerated copy of four units in the detector tail lost 11 %
+  at ss, where the common source sits at 0.17 V. Fix: a 40/1 device over 5 kOhm gives 21 to 22 uA at every
+  corner. The threshold sink is 30/1 over 12 kOhm (about 10.6 uA).
+- **Slow NBIAS takes the detector's kicks.** With degeneration and 20 pF, NBIAS settles in about 0.8 us instead
+  of 44 ns, so the detector enable's kick (+1.8 mV, 0.7 % of the ramp) lasted through the ramp. Fix: the
+  detector tail is steered to VDD while off, so its device never leaves saturation. Steering the threshold
+  sink the same way made it worse (-1.6 mV on NBIAS, -4.8 mV on NCASC), because its node then swings from
+  about 1 V to ground at enable, so that stage is left as it was.
+- **Nonlinearity from the ramp's output admittance.** INL rose from 0.068 to 0.156 % of range. IR follows O1 down
+  once the steering switch leaves saturation near 1 V, and the larger cascodes (about 100 fF more on IR, with an
+  output conductance that grows above 1 MHz) take part of the ramp charge. An ideal 20 uA source in the same
+  deck gives a second difference of 0.06 mV in u over 0.5, 2.5 and 4.5 kOhm, the new units 0.40 mV. Fix so
+  far: cascodes of 10/0.5 instead of 20/0.5, which gives 0.26 mV and 0.103 %. Still open.
