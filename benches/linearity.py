@@ -17,7 +17,7 @@ def main():
     reference = modbench.reference_prerun({**env, "rs": 2500.0})
     with ThreadPoolExecutor(max_workers=len(RS_POINTS)) as pool:
         readings = list(pool.map(
-            lambda rs: modbench.balanced_reading(env, rs, reference, DROP, WINDOW, f"rs_{int(rs)}"), RS_POINTS))
+            lambda rs: modbench.balanced_reading(env, rs, reference, DROP, WINDOW, f"rs_{int(rs)}", "linearity"), RS_POINTS))
     triangular = np.array([r["triangular"] for r in readings])
     balanced = np.array([r["balanced"] for r in readings])
     for rs, plain, exact in zip(RS_POINTS, triangular, balanced):

@@ -97,6 +97,16 @@ def kit_cells(names, already):
     return "\n".join(blocks) + "\n"
 
 
+# RELTOL AND MAX STEP
+# Each transfer's charge at the virtual ground against a run at reltol 1e-5 (2.5 kOhm, tt, 40 cycles): the
+# default 1e-3 and 2 ns was off by 2 mV rms, 5 mV at worst, and the mean by 0.009. 1e-4 and 1 ns reads within
+# 0.24 mV and 0.0005 (0.15 % of range) at 1.5 times the CPU time; 3e-5 and 2 ns within 0.0001 at 2.
+ACCURACY = {
+    None: ("1e-3", "2n"),
+    "charge": ("1e-4", "1n"),
+    "linearity": ("3e-5", "2n"),
+}
+
 BENCH_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4"]
 
 
@@ -143,11 +153,11 @@ def start_states(rs, vdd, vcm, vr):
     }
 
 
-def deck(env, cycles, states=None, extra_save=(), rs=None, operating_point=False, accurate=False):
+def deck(env, cycles, states=None, extra_save=(), rs=None, operating_point=False, accuracy=None):
     """Text of a transient deck of the whole modulator, `cycles` cycles after the first s0.
 
     With operating_point, the deck holds the modulator in reset and prints its DC operating point instead.
-    With accurate, the relative tolerance is tightened for decks whose figure is a mean of the charge."""
+    Accuracy, one of ACCURACY's keys, tightens the time step for decks whose figure is a mean of the charge."""
     rs = env["rs"] if rs is None else rs
     slot = measure.SLOT_S
     stop = slot + cycles * measure.CYCLE_S + 0.25 * slot
@@ -186,17 +196,15 @@ def deck(env, cycles, states=None, extra_save=(), rs=None, operating_point=False
         "CBEN bit_en 0 10f",
         "",
     ]
+    reltol, max_step = ACCURACY[accuracy]
     if states:
         lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in states.items()))
     if operating_point:
         analysis = ["op", "print v(vcm) v(vref) i(vmref)"]
     else:
-        analysis = [f"tran 1n {stop:.6e} 0 2n", "wrdata wave.txt " + " ".join(VECTORS + list(extra_save))]
+        analysis = [f"tran 1n {stop:.6e} 0 {max_step}", "wrdata wave.txt " + " ".join(VECTORS + list(extra_save))]
     # KLU took about 20 % fewer CPU-seconds than the default solver on this deck with the same bit stream.
-    # At the default reltol of 1e-3 each transfer's charge was off by about 2 mV at the virtual ground, and the
-    # 2.5 kOhm mean by 0.011, against 0.2 mV a transfer at 1e-4 (twice the CPU time).
-    options = ".option klu reltol=1e-4" if accurate else ".option klu"
-    lines += [options, ".save " + " ".join(VECTORS + list(extra_save)), ".control", "set num_threads=1", *analysis,
+    lines += [f".option klu reltol={reltol}", ".save " + " ".join(VECTORS + list(extra_save)), ".control", "set num_threads=1", *analysis,
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -254,7 +262,7 @@ def reference_prerun(env, cycles=16, settle=4):
     vr_start = KI_A * RREF_OHM / (1 + RREF_OHM * FS_HZ * CS_F)
     states = start_states(env["rs"], env["vdd"], vcm, vr_start)
     folder = env["dir"] / "prerun"
-    run(deck(env, cycles, states, accurate=True), folder, "prerun")
+    run(deck(env, cycles, states, accuracy="charge"), folder, "prerun")
     w = waves(folder)
     # kI alone flows in the second half of s5, once B's step at mid s5 has coupled into VREF through the
     # open switch's own capacitance and settled.
@@ -276,14 +284,14 @@ STATE_PROBES = ["o1", "z1"]
 STATE_VECTORS = ["v(xdut.o1)", "v(rs_b)"]
 
 
-def balanced_reading(env, rs, reference, drop, window, name="main"):
+def balanced_reading(env, rs, reference, drop, window, name="main", accuracy="charge"):
     """Triangular and charge-balanced means of one run at one sensor value.
 
     Transfers drop .. drop+window-1 lie between the state read after transfer drop-1 and after the last one."""
     env = {**env, "rs": rs}
     folder = env["dir"] / name
     states = start_states(rs, env["vdd"], reference["vcm"], reference["vr"])
-    run(deck(env, drop + window, states, extra_save=STATE_VECTORS, accurate=True), folder, name)
+    run(deck(env, drop + window, states, extra_save=STATE_VECTORS, accuracy=accuracy), folder, name)
     w = waves(folder, STATE_PROBES)
     bits = measure.bits_from_wave(w["time"], w["bit"], first_s0(), drop + window, env["vdd"])
     y1 = measure.bits_from_wave(w["time"], w["y1"], first_s0(), drop + window, env["vdd"], slot=Y1_SLOT)

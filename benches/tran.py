@@ -14,7 +14,7 @@ def main():
     reference = modbench.reference_prerun(env)
     states = modbench.start_states(env["rs"], env["vdd"], reference["vcm"], reference["vr"])
     folder = env["dir"] / "main"
-    modbench.run(modbench.deck(env, DROP + WINDOW, states, accurate=True), folder, "main")
+    modbench.run(modbench.deck(env, DROP + WINDOW, states, accuracy="charge"), folder, "main")
     w = modbench.waves(folder)
 
     start, stop = modbench.cycle_start(DROP), modbench.cycle_start(DROP + WINDOW)

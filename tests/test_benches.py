@@ -1,4 +1,5 @@
 import os
+import re
 
 import numpy as np
 import pytest
@@ -203,3 +204,16 @@ def test_a_failed_bench_exits_non_zero_with_its_reason(capsys):
         modbench.run_bench("preset", broken)
     assert stop.value.code == 1
     assert "preset: no crossing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("accuracy, reltol, step", [(None, "1e-3", "2n"), ("charge", "1e-4", "1n"),
+                                                    ("linearity", "3e-5", "2n")])
+def test_deck_tolerance_follows_its_accuracy(tmp_path, accuracy, reltol, step):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt obelus_mod a b\n.ends\n")
+    env = {"header": header, "netlist": netlist, "dir": tmp_path, "vdd": 1.8, "temp": 27.0, "rs": 2500.0}
+    text = modbench.deck(env, 4, accuracy=accuracy)
+    assert f".option klu reltol={reltol}\n" in text
+    assert re.search(rf"^tran 1n \S+ 0 {step}$", text, re.M)
