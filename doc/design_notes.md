@@ -85,9 +85,8 @@ Failures met while building the first transistor-level modulator, with their cau
   last line's settling time. Fix: the larger is taken by an `if`, and a line that is missing or gives no
   crossing clears `settled`, so no `settle_us` is printed. The figures of this design did not change, because
   the slow ramp settles before its end at every corner.
-- **Charge error of the transient at its default tolerance.** The apparent bow at tt (the 2.5 kOhm trim
-  reading 0.0038 below the line through the ends) came from the simulator, not from the transistors. Read
-  through the first integrator's state (O1 - Z1 in s5 of every cycle), each transfer of the whole modulator
+- **Charge error of the transient at its default tolerance.** Part of the apparent bow at tt (the 2.5 kOhm
+  trim reading 0.0038 below the line through the ends) came from the simulator. Read through the first integrator's state (O1 - Z1 in s5 of every cycle), each transfer of the whole modulator
   at the default reltol of 1e-3 and a 2 ns step ceiling was off by 2 mV rms and up to 5 mV at the virtual
   ground, and the mean at 2.5 kOhm by +0.009 (3 % of range) against a run at 1e-5. Fix: the decks whose
   figure is a mean of the charge (tran, trim and the VREF pre-run) run at reltol 1e-4 with a 1 ns ceiling,
