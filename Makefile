@@ -65,5 +65,8 @@ linearity:
 	signoff sim signoff/obelus.toml model --corner tt --samples 0 --out build/linearity-model | tee build/linearity-model.log
 	$(PYTHON) scripts/linearity_table.py build/linearity.log build/linearity-model.log > doc/linearity.md
 
+crossings:
+	$(PYTHON) scripts/crossings.py --out build/crossings
+
 clean:
 	rm -rf build
