@@ -56,7 +56,7 @@ gds:
 layout: gds
 	signoff extract signoff/obelus_int1.toml
 
-extract-sim decim datasheet crossings:
+extract-sim decim datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 linearity:
