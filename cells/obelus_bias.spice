@@ -33,7 +33,10 @@ XMncasc NCASC NCASC ncasc_src VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.
 XRncasc ncasc_src VSS VSS sky130_fd_pr__res_high_po w=1 l=478.35 ; 156 kOhm
 XCncasc NCASC VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; about 2 pF
 
-* KI SOURCE INTO VCM
+* KI SOURCE INTO VCM THROUGH THE THRESHOLD RESISTOR
+* The detector's overshoot does not move with supply, so its threshold offset is kI through a resistor
+* rather than a divider tap. The same current then flows on through Rref.
+XRvth VTH VCM VSS sky130_fd_pr__res_high_po w=1 l=9.6 ; 3.5 kOhm, VTH = VCM + 17.5 mV at 27 C
 Cwire_pbias PBIAS VDD 10f ; wire to the copies
 Cwire_pcasc PCASC VDD 10f ; wire to the copies
 XMki1 ki_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; eight copies of the quarter-unit reference
@@ -44,14 +47,14 @@ XMki5 ki_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16
 XMki6 ki_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMki7 ki_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMki8 ki_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkic1 VCM PCASC ki_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMkic2 VCM PCASC ki_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMkic3 VCM PCASC ki_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMkic4 VCM PCASC ki_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMkic5 VCM PCASC ki_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMkic6 VCM PCASC ki_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMkic7 VCM PCASC ki_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMkic8 VCM PCASC ki_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMkic1 VTH PCASC ki_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMkic2 VTH PCASC ki_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMkic3 VTH PCASC ki_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMkic4 VTH PCASC ki_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMkic5 VTH PCASC ki_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMkic6 VTH PCASC ki_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMkic7 VTH PCASC ki_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMkic8 VTH PCASC ki_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DIVIDER
 * Two equal strings of 2.1 uA each share VDAC_HI and VDAC_LO. VS2 sits on the second string at
@@ -59,8 +62,8 @@ XMkic8 VCM PCASC ki_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 
 * contact head resistance, so the taps land on their ratios.
 XRlo_a VSS VDAC_LO VSS sky130_fd_pr__res_high_po w=1 l=967.88 ; w=1 keeps the area down, all segments equal width
 XRmid_a VDAC_LO VCM VSS sky130_fd_pr__res_high_po w=1 l=320.8
-XRth_a VCM VTH VSS sky130_fd_pr__res_high_po w=1 l=24.2 ; VTH = VCM + 17.5 mV, set from the whole loop at tt
-XRhi_a VTH VDAC_HI VSS sky130_fd_pr__res_high_po w=1 l=295.4
+XRth_a VCM vth_a VSS sky130_fd_pr__res_high_po w=1 l=24.2 ; keeps the taps of string a where string b has them
+XRhi_a vth_a VDAC_HI VSS sky130_fd_pr__res_high_po w=1 l=295.4
 XRtop_a VDAC_HI VDD VSS sky130_fd_pr__res_high_po w=1 l=1020.58
 XRlo_b VSS VDAC_LO VSS sky130_fd_pr__res_high_po w=1 l=967.88
 XRmid_b VDAC_LO VS2 VSS sky130_fd_pr__res_high_po w=1 l=320.8
@@ -82,6 +85,6 @@ XCvcm10 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XCvs2 VS2 VSS sky130_fd_pr__cap_mim_m3_1 w=71 l=71 ; about 10 pF
 XCvdachi VDAC_HI VSS sky130_fd_pr__cap_mim_m3_1 w=71 l=71 ; about 10 pF
 XCvdaclo VDAC_LO VSS sky130_fd_pr__cap_mim_m3_1 w=71 l=71 ; about 10 pF
-XCvth VTH VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; about 2 pF
+XCvth VTH VCM sky130_fd_pr__cap_mim_m3_1 w=71 l=71 ; about 10 pF, VTH follows VCM's own steps
 
 .ends
