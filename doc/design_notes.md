@@ -163,3 +163,31 @@ reference at tt: smaller units (40/4) raise the in-band 1/f, larger ones (80/8) 
   output conductance that grows above 1 MHz) take part of the ramp charge. An ideal 20 uA source in the same
   deck gives a second difference of 0.06 mV in u over 0.5, 2.5 and 4.5 kOhm, the new units 0.40 mV. Fix so
   far: cascodes of 10/0.5 instead of 20/0.5, which gives 0.26 mV and 0.103 %. Still open.
+
+## First detector, first redesign attempt (not adopted)
+
+We tried a chopped first detector with a narrow noise band: a three-stage preamplifier whose first two
+stages end in equal RC poles of res_high_po and MIM (t_d of 29 ns, delta near 98 mV at tt), chopped at fs/8
+from a two-bit cycle counter in the slot controller, and a trip offset of about 90 mV made by an offset
+current of 57 uA through the source resistors of the input pair, so that delay and offset follow the same
+resistor. It ran at every corner (no missed or early decision, NBIAS moved under 1 uV, mean 0.705 and
+229 uW at tt), but the model read 8.21, 8.01 and 8.45 bits at tt, ss and ff against 8.86, 8.69 and 8.98
+before, and it was not adopted.
+
+- **In-band noise of the offset current.** The offset current is steered with the chopper, so its own 1/f
+  is not chopped. Its unit copy, mirror and device gave 52 uV at the input from 10 Hz to 4 kHz at tt,
+  against 1 uV for the whole in-band budget. An offset of 90 mV made as a current through a resistor needs a
+  current whose relative in-band noise is near 1e-5.
+- **White floor.** 18 to 22 nV/rtHz against 8 to 10, from the offset current's relative noise times the
+  offset and from the source resistors (each halving of their noise power doubles the offset current).
+- **Tracking.** The net overshoot moved 4.9 mV at ss and 0.9 mV at ff against tt (design number 0.5 mV),
+  and the model's offset moved by -7.4 mV at ss. The offset current fell 2 % at ss through the local
+  mirror, the small MIM plates of the poles gained more from their edge term than the 25 um plates that set
+  the slope, and about 4 ns of the delay came from stages that follow no RC product.
+- **Delay against start level.** The poles had not settled when the ramp reached the trip point, so the delay
+  moved from 28.4 to 29.7 ns between starts at +200 and +600 mV (0.11 % nonlinearity at tt, 0.14 % at ss).
+
+A large overshoot needs an offset that is quiet in band and follows it within 0.5 mV. The next attempt will
+take the offset from a charge (a MIM ratio with a reference step sampled while the detector is idle) or
+from a chopped current, or stop the ramp in two steps so that the fine slope, and with it the overshoot, is
+small.
