@@ -171,7 +171,7 @@ stages end in equal RC poles of res_high_po and MIM (t_d of 29 ns, delta near 98
 from a two-bit cycle counter in the slot controller, and a trip offset of about 90 mV made by an offset
 current of 57 uA through the source resistors of the input pair, so that delay and offset follow the same
 resistor. It ran at every corner (no missed or early decision, NBIAS moved under 1 uV, mean 0.705 and
-229 uW at tt), but the model read 8.21, 8.01 and 8.45 bits at tt, ss and ff against 8.86, 8.69 and 8.98
+217 uW at tt), but the model read 8.21, 8.01 and 8.45 bits at tt, ss and ff against 8.86, 8.69 and 8.98
 before, and it was not adopted.
 
 - **In-band noise of the offset current.** The offset current is steered with the chopper, so its own 1/f
