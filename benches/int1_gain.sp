@@ -7,13 +7,14 @@ VDD vdd 0 {vdd}
 VCM vcm 0 {0.49*vdd}
 VREF vref vcm -0.111
 
-* BIAS
+* BIAS, AS IN OBELUS_BIAS
 IB vdd nbias 5u
-XMREFC nbias ncasc ref_mid 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMREF ref_mid nbias 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-IC vdd ncasc 5u
-XMCASC ncasc ncasc casc_low 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-RCASC casc_low 0 40k
+XMREFC nbias ncasc ref_mid 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMREF ref_mid nbias ref_src 0 sky130_fd_pr__nfet_01v8 w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XRREF ref_src 0 0 sky130_fd_pr__res_high_po w=2 l=183.29
+IC vdd ncasc 1.25u
+XMCASC ncasc ncasc casc_low 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRCASC casc_low 0 0 sky130_fd_pr__res_high_po w=1 l=478.35
 
 * SENSOR
 RS rs_a rs_b 2500
