@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 from pathlib import Path
 
@@ -8,7 +9,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20), "polyres": (66, 13),
 }
 LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -16,6 +17,7 @@ CUTS = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17), "via2
 SD = 0.29     # source and drain strip, one licon with its gate spacing
 MARGIN = 0.35  # implant beyond the diffusion, half the gap between abutted units
 BUS = 0.3     # met2 bus height
+HEAD = 2.08   # poly of a resistor head beyond its body, slot contacts with their surround
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -164,53 +166,143 @@ def mim_block(cell, x, y, side=25.0, gap=2.0):
     return box(cell, "met3", x - 0.5, y - 0.5, x + step + side + 0.5, y + step + side + 0.5)
 
 
-def draw(unit_w=5.0, unit_l=1.0, unit_fingers=1, cascode_l=0.5):
+# DEGENERATION RESISTOR
+class Resistor:
+    def __init__(self, cell, heads, width, height):
+        self.cell, self.heads, self.width, self.height = cell, heads, width, height
+
+
+def contact_head(cell, x, y, w, outward):
+    """Slot contacts (0.19 by 2.0 um) across a res_high_po head that runs from y to y + HEAD, with li and met1.
+    The slots sit at the outer end, which is the top when outward is up."""
+    count = int((w - 0.58) / 0.71 + 1e-6) + 1
+    left = x + (w - (count - 1) * 0.71 - 0.19) / 2
+    low, high = (y, y + HEAD - 0.08) if outward == "up" else (y + 0.08, y + HEAD)
+    for i in range(count):
+        box(cell, "licon", left + i * 0.71, low, left + i * 0.71 + 0.19, high)
+    if outward == "up":
+        box(cell, "li", x, y - 0.08, x + w, y + HEAD)
+    else:
+        box(cell, "li", x, y, x + w, y + HEAD + 0.08)
+    placed = cuts(cell, "mcon", x + 0.12, low + 0.06, x + w - 0.12, high - 0.06)
+    return box(cell, "met1", placed.left - 0.06, placed.bottom - 0.06, placed.right + 0.06, placed.top + 0.06)
+
+
+def resistor(name, w, l, legs=3, gap=0.48):
+    """A res_high_po folded into legs of one height, with its first head on top of the left leg. Magic takes the
+    length as the body's area over w, less w/2 at each inner corner, and the legs are sized for that."""
+    cell = layout.create_cell(name)
+    height = snap((l + 2 * HEAD - (legs - 1) * (gap - w)) / legs)
+    pitch = w + gap
+    heads = []
+    for i in range(legs):
+        x = snap(i * pitch)
+        top_head = i == 0 or (i == legs - 1 and legs % 2 == 0)
+        bottom_head = i == legs - 1 and legs % 2 == 1
+        box(cell, "poly", x, 0, x + w, height)
+        box(cell, "polyres", x, HEAD if bottom_head else 0, x + w, height - HEAD if top_head else height)
+        if i < legs - 1:
+            y = 0 if i % 2 == 0 else height - w
+            box(cell, "poly", x + w, y, x + pitch, y + w)
+            box(cell, "polyres", x + w, y, x + pitch, y + w)
+        if top_head:
+            heads.append(contact_head(cell, x, height - HEAD, w, "up"))
+        if bottom_head:
+            heads.append(contact_head(cell, x, 0.0, w, "down"))
+    width = snap(legs * pitch - gap)
+    box(cell, "npc", -0.095, -0.095, width + 0.095, height + 0.095)
+    box(cell, "psdm", -0.11, -0.11, width + 0.11, height + 0.11)
+    box(cell, "rpm", -0.2, -0.2, width + 0.2, height + 0.2)
+    return Resistor(cell, heads, width, height)
+
+
+def steering(top, ramp, x, y):
+    """XMSO into O1 and XMSD into the dump, both fed from the ramp bus. Returns the O1 and VDD buses."""
+    steer = mos("steer", 1, 0.15, 1, lvt=True, reach=1.0)
+    into = Placed(top, steer, x, y)
+    dump = Placed(top, steer, x + 1.4, y)
+    tie(top, into.columns[0], ramp)
+    tie(top, dump.columns[0], ramp)
+    output = bus(top, y - 0.25, into.columns[1].left - 0.05, x + 6.2)
+    supply = bus(top, y + 0.3, dump.columns[1].left - 0.05, x + 8.1)
+    tie(top, into.columns[1], output)
+    tie(top, dump.columns[1], supply)
+    label(top, "met1", "RAMP1", into.gate.center().x, into.gate.center().y)
+    label(top, "met1", "RAMP1_B", dump.gate.center().x, dump.gate.center().y)
+    return output, supply
+
+
+def draw(unit_w=60.0, unit_l=6.0, fingers=1, cascode_w=10.0, cascode_l=0.5, resistor_w=2.0, resistor_l=183.29):
     top = layout.create_cell("obelus_int1")
 
     # DEVICES
-    mirror = mos("unit_mirror", unit_w, unit_l, unit_fingers)
-    mirror_dummy = mos("unit_mirror_dummy", unit_w, unit_l, unit_fingers, tied=True)
-    cascode = mos("unit_cascode", unit_w, cascode_l, unit_fingers, lvt=True)
-    cascode_dummy = mos("unit_cascode_dummy", unit_w, cascode_l, unit_fingers, lvt=True, tied=True)
-    steer = mos("steer", 1, 0.15, 1, lvt=True, reach=1.0)
+    mirror = mos("unit_mirror", unit_w, unit_l, fingers)
+    mirror_dummy = mos("unit_mirror_dummy", unit_w, unit_l, fingers, tied=True)
+    cascode = mos("unit_cascode", cascode_w, cascode_l, fingers, lvt=True)
+    cascode_dummy = mos("unit_cascode_dummy", cascode_w, cascode_l, fingers, lvt=True, tied=True)
+    degeneration = resistor("unit_resistor", resistor_w, resistor_l)
     preset = mos("preset", 6, 0.5, 2, kind="p")
     top_up = mos("switch_x", 16, 0.15, 4, lvt=True)
     reset = mos("switch_bcm", 800, 0.15, 100, lvt=True)
     precharge = mos("switch_bref", 256, 0.15, 32, lvt=True)
 
-    # SUBSTRATE TIE AND VSS
-    ground = tap(top, "p", -1.5, 0.3, 108.5, 0.8)
-    via(top, "via1", -1.1, ground.center().y)
-
-    # RAMP AND KI UNITS
-    # Two rows in the order A A B A A with a dummy at each end: the mirror row turned over so that its gates
-    # face the substrate tie, and the cascode row above it. Odd mirror strips and even cascode strips are the
-    # unit's inner node, joined by a met1 jog between the rows.
-    slot, slots = 4.0, ["dummy", "I1", "I2", "K", "I3", "I4", "dummy"]
-    row_bottom = 2.0
+    # FLOORPLAN
+    # The units fill the left column. The island switches sit at the bottom of the right column with Cs above
+    # them, and Cf takes the top of that column, level with the cascodes and the steering pair.
+    slots = ["dummy", "I1", "I2", "K", "I3", "I4", "dummy"]
+    slot = math.ceil(max(mirror.width, degeneration.width) + 2.0)
+    edge = slot * len(slots)
+    left = edge + 2.0
+    resistor_bottom = 1.5
+    row_bottom = snap(resistor_bottom + degeneration.height + 1.6)
     row_top = row_bottom + mirror.height + 1.1
     jog = row_bottom + mirror.height + 0.4
-    mirror_vss = bus(top, row_bottom + mirror.height / 2 - BUS / 2, -1.3, slot * len(slots) - 0.5)
-    ramp = bus(top, row_top + 0.3, 0.5, 31.5)
-    reference = bus(top, row_top + 1.0, slot * 3, 28.9)
-    cascode_vss = bus(top, row_top + 1.8, -1.3, slot * len(slots) - 0.5)
-    box(top, "met2", -1.3, 0.35, -0.9, cascode_vss.top)
+
+    # SUBSTRATE TIES AND VSS
+    ground = tap(top, "p", -1.5, 0.3, left + 67.5, 0.8)
+    upper_ground = tap(top, "p", -1.5, row_top + cascode.height + 1.1, edge - 0.5, row_top + cascode.height + 1.6)
+    via(top, "via1", -1.1, ground.center().y)
+    via(top, "via1", -1.1, upper_ground.center().y)
+    box(top, "met2", -1.3, 0.35, -0.9, upper_ground.top)
+
+    # RAMP AND KI UNITS
+    # Seven slots in the order A A B A A with a dummy at each end. Each slot holds its resistor at the bottom, the
+    # mirror turned over so that its gate faces the resistor, and the cascode above. The resistor's upper head
+    # reaches the mirror source in met2 over the gate strap, and a met1 jog joins mirror drain and cascode source.
+    mirror_vss = bus(top, row_bottom + mirror.height / 2 - BUS / 2, -1.3, edge + 0.3)
+    ramp = bus(top, row_top + 0.3, 0.5, edge + 3.5)
+    reference = bus(top, row_top + 1.0, slot * 3, edge + 0.9)
+    cascode_vss = bus(top, row_top + 1.8, -1.3, edge - 0.5)
     low, high = [], []
     for n, name in enumerate(slots):
         centre = slot * n + slot / 2
+        placed = db.DCplxTrans(1, 0, False, snap(centre - degeneration.width / 2), resistor_bottom)
+        top.insert(db.DCellInstArray(degeneration.cell.cell_index(), placed))
+        upper_head, lower_head = (placed * head for head in degeneration.heads)
+        box(top, "met1", lower_head.left, ground.top - 0.05, lower_head.right, lower_head.bottom + 0.05)
+
         lower = Placed(top, mirror_dummy if name == "dummy" else mirror, centre - mirror.width / 2,
                        row_bottom + mirror.height, flip=True)
         upper = Placed(top, cascode_dummy if name == "dummy" else cascode, centre - cascode.width / 2, row_top)
         low.append(lower)
         high.append(upper)
+
+        sources = lower.columns[::2]
+        x = min(max(sources[0].center().x, upper_head.left + 0.13), upper_head.right - 0.13)
+        y = row_bottom + 0.35
+        via(top, "via1", x, upper_head.center().y)
+        box(top, "met2", x - 0.16, upper_head.center().y, x + 0.16, y)
+        box(top, "met2", min(x, sources[0].center().x) - 0.16, y - 0.13, max(x, sources[-1].center().x) + 0.16,
+            y + 0.13)
+        for column in sources:
+            via(top, "via1", column.center().x, y)
+
         if name == "dummy":
             for column in lower.columns:
                 tie(top, column, mirror_vss)
             for column in upper.columns:
                 tie(top, column, cascode_vss)
             continue
-        for column in lower.columns[::2]:
-            tie(top, column, mirror_vss)
         for column in upper.columns[1::2]:
             tie(top, column, reference if name == "K" else ramp)
         inner = lower.columns[1::2] + upper.columns[::2]
@@ -219,48 +311,45 @@ def draw(unit_w=5.0, unit_l=1.0, unit_fingers=1, cascode_l=0.5):
         box(top, "met1", min(c.left for c in inner), jog, max(c.right for c in inner), jog + 0.3)
     for row in (low, high):
         box(top, "met1", row[1].gate.left, row[1].gate.bottom, row[-2].gate.right, row[-2].gate.top)
-    box(top, "nsdm", low[0].left - MARGIN, row_bottom - 0.13, low[-1].right + MARGIN, row_bottom + mirror.height + 0.13)
+    # A substrate tie between every two mirrors keeps their drains within LU.2's 15 um of a tap.
+    for n in range(len(slots) + 1):
+        tap(top, "p", slot * n - 0.205, row_bottom + 0.1, slot * n + 0.205, row_bottom + mirror.height - 0.1)
+        via(top, "via1", slot * n, mirror_vss.center().y)
     box(top, "nsdm", high[0].left - MARGIN, row_top - 0.13, high[-1].right + MARGIN, row_top + cascode.height + 0.13)
     box(top, "lvtn", high[0].left - MARGIN, row_top - 0.18, high[-1].right + MARGIN, row_top + cascode.height + 0.18)
+    first, last = slot / 2 - degeneration.width / 2, edge - slot / 2 + degeneration.width / 2
+    resistor_top = resistor_bottom + degeneration.height
+    for layer, margin in (("npc", 0.095), ("psdm", 0.11), ("rpm", 0.2)):
+        box(top, layer, first - margin, resistor_bottom - margin, last + margin, resistor_top + margin)
     label(top, "met1", "NBIAS", low[3].gate.center().x, low[3].gate.center().y)
     label(top, "met1", "NCASC", high[3].gate.center().x, high[3].gate.center().y)
 
     # STEERING PAIR AND PRESET
-    into = Placed(top, steer, 29.5, row_top + 1.0)
-    dump = Placed(top, steer, 30.9, row_top + 1.0)
-    tie(top, into.columns[0], ramp)
-    tie(top, dump.columns[0], ramp)
-    output = bus(top, row_top + 0.75, into.columns[1].left - 0.05, 35.7)
-    supply = bus(top, row_top + 1.3, dump.columns[1].left - 0.05, 37.6)
-    tie(top, into.columns[1], output)
-    tie(top, dump.columns[1], supply)
-    label(top, "met1", "RAMP1", into.gate.center().x, into.gate.center().y)
-    label(top, "met1", "RAMP1_B", dump.gate.center().x, dump.gate.center().y)
-
-    pull = Placed(top, preset, 34.5, row_top - 0.1)
-    well_tie = tap(top, "n", 37.0, pull.bottom, 37.5, pull.top)
-    box(top, "nwell", 34.1, pull.bottom - 0.4, 37.9, pull.top + 0.4)
+    output, supply = steering(top, ramp, edge + 1.5, row_top + 1.0)
+    pull = Placed(top, preset, edge + 6.5, row_top - 0.1)
+    well_tie = tap(top, "n", edge + 9.0, pull.bottom, edge + 9.5, pull.top)
+    box(top, "nwell", edge + 6.1, pull.bottom - 0.4, edge + 9.9, pull.top + 0.4)
     for column in pull.columns[::2]:
         tie(top, column, supply)
     tie(top, pull.columns[1], output)
     via(top, "via1", well_tie.center().x, supply.center().y)
     label(top, "met1", "PRE1_B", pull.gate.center().x, pull.gate.center().y)
-    label(top, "met2", "VDD", 36.2, supply.center().y)
+    label(top, "met2", "VDD", edge + 8.2, supply.center().y)
 
     # ISLAND SWITCHES
-    x_switch = Placed(top, top_up, 41.0, 1.5)
-    b_vcm = Placed(top, reset, 45.0, 1.5)
+    x_switch = Placed(top, top_up, left, 1.5)
+    b_vcm = Placed(top, reset, left + 4.0, 1.5)
     b_vref = Placed(top, precharge, b_vcm.right + 1.7, 1.5)
     island = bus(top, 2.5, x_switch.columns[1].left - 0.05, x_switch.columns[-2].right + 0.05)
     common = bus(top, 4.5, x_switch.columns[0].left - 0.05, b_vcm.columns[-1].right + 0.05)
-    common_high = bus(top, 8.4, 44.15, b_vcm.columns[-1].right + 0.05)
-    box(top, "met2", 44.15, 4.5, 44.45, 8.7)
+    common_high = bus(top, 8.4, left + 3.15, b_vcm.columns[-1].right + 0.05)
+    box(top, "met2", left + 3.15, 4.5, left + 3.45, 8.7)
     for column in x_switch.columns[::2]:
         tie(top, column, common)
     for column in x_switch.columns[1::2]:
         tie(top, column, island)
     label(top, "met1", "XCM", x_switch.gate.center().x, x_switch.gate.center().y)
-    label(top, "met2", "VCM", 44.3, 6.5)
+    label(top, "met2", "VCM", left + 3.3, 6.5)
 
     straps = []
     for device, rails, name in ((b_vcm, (common, common_high), "BCM"), (b_vref, (), "BREF")):
@@ -284,38 +373,40 @@ def draw(unit_w=5.0, unit_l=1.0, unit_fingers=1, cascode_l=0.5):
         label(top, "met1", name, device.gate.center().x, device.gate.center().y)
 
     # REFERENCE ROUTE
-    # VREF leaves the kI cascode on the left and the precharge switch on the right. The two ends meet on a met2
-    # track above the switches, under the Cs bottom plate.
+    # VREF leaves the kI cascode on the left column and the precharge switch on the right. It drops in met3
+    # between the columns to a met2 track above the switches, under the Cs bottom plate.
     end = b_vref.right + 0.3
     box(top, "met2", end, 4.5, end + 0.3, 8.7)
     riser = end + 1.6
     box(top, "met2", end, 8.4, riser + 0.2, 8.7)
     box(top, "met3", riser - 0.2, 8.35, riser + 0.2, 12.45)
     stack(top, riser, 8.55, "met3")
-    track = box(top, "met2", 28.3, 12.05, riser + 0.2, 12.35)
+    drop = edge + 0.5
+    track = box(top, "met2", drop - 0.2, 12.05, riser + 0.2, 12.35)
     stack(top, riser, track.center().y, "met3")
-    box(top, "met3", 28.3, reference.center().y - 0.2, 28.7, 12.45)
-    stack(top, 28.5, reference.center().y, "met3")
-    stack(top, 28.5, track.center().y, "met3")
-    label(top, "met2", "VREF", 20.0, reference.center().y)
+    box(top, "met3", drop - 0.2, track.center().y - 0.25, drop + 0.2, reference.center().y + 0.25)
+    stack(top, drop, reference.center().y, "met3")
+    stack(top, drop, track.center().y, "met3")
+    label(top, "met2", "VREF", slot * 3.5, reference.center().y)
 
     # SAMPLING AND INTEGRATING CAPACITORS
-    feedback = mim_block(top, -2.5, 16.0)
-    mim_block(top, 52.5, 16.0)
+    mim_block(top, left + 11.5, 16.0)
     # The Cs bottom plate reaches down over the switches and takes in the B straps.
-    box(top, "met3", min(straps) - 0.3, 12.8, 52.5, 13.8)
-    box(top, "met3", 52.0, 12.8, max(max(straps) + 0.3, 105.0), 16.0)
-    label(top, "met3", "RS_B", 10.0, feedback.top - 1.0)
+    box(top, "met3", min(straps) - 0.3, 12.8, left + 11.5, 13.8)
+    box(top, "met3", left + 11.0, 12.8, max(max(straps) + 0.3, left + 64.0), 16.0)
+    feedback = mim_block(top, left + 11.5, snap(row_top + cascode.height + 0.58 - 52.5))
+    label(top, "met3", "RS_B", left + 37.5, feedback.top - 1.0)
 
     # O1 and RS_A come down in met4 from the top plates.
-    stack(top, 33.0, output.center().y, "met4")
-    box(top, "met4", 32.5, output.center().y - 0.25, 33.5, 17.0)
-    label(top, "met4", "O1", 33.0, 10.0)
+    level = output.center().y
+    stack(top, edge + 5.0, level, "met4")
+    box(top, "met4", edge + 4.5, level - 0.5, left + 12.5, level + 0.5)
+    label(top, "met4", "O1", edge + 7.0, level)
     plate_x = x_switch.columns[1].center().x
     stack(top, plate_x, island.center().y, "met4")
     box(top, "met4", plate_x - 0.5, island.center().y - 0.25, plate_x + 0.5, 15.0)
-    box(top, "met4", plate_x - 0.5, 14.0, 53.8, 15.0)
-    box(top, "met4", 52.8, 14.0, 53.8, 17.0)
+    box(top, "met4", plate_x - 0.5, 14.0, left + 12.8, 15.0)
+    box(top, "met4", left + 11.8, 14.0, left + 12.8, 17.0)
     label(top, "met4", "RS_A", plate_x, 10.0)
     label(top, "met2", "VSS", -1.1, 1.5)
     return top

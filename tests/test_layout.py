@@ -28,3 +28,12 @@ def test_unit_width_and_fingers_follow_the_arguments():
     assert len(device.columns) == 4
     assert device.height == pytest.approx(2.0)
     assert device.width == pytest.approx(4 * 0.29 + 3 * 0.5)
+
+
+def test_folded_resistor_length_as_magic_reads_it():
+    device = layout_script.resistor("resistor_test", 2.0, 183.29)
+    body = db.Region(device.cell.begin_shapes_rec(device.cell.layout().layer(*layout_script.LAYERS["polyres"])))
+    body.merge()
+    corners = 4
+    length = body.area() * device.cell.layout().dbu ** 2 / 2.0 - corners * 2.0 / 2
+    assert length == pytest.approx(183.29, abs=0.01)

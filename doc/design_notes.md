@@ -88,14 +88,28 @@ Failures met while building the first transistor-level modulator, with their cau
 
 ## Layout of the first integrator
 
-`scripts/layout.py` draws obelus_int1 with klayout.db into `build/gds/obelus_int1.gds` (111.6 by 68.3 um). The
-ramp and kI units sit in two rows, mirrors below and LVT cascodes above, in the order A A B A A with a tied
-dummy at each end. Each unit is drawn by `mos(name, w, l, fingers)`, so a longer unit is a change of the
-arguments of `draw()`. The steering pair, the preset PMOS in its own well, the X switch and the two B switches
-(100 and 32 fingers of 8 um) share one substrate tie along the bottom edge. Cs and Cf are two by two arrays of
-25 um cap_mim_m3_1 units above the devices, Cf on the left over the ramp source and Cs on the right over the B
-switches. O1 and RS_A come down from the top plates in met4, and B reaches the Cs bottom plate through met3 straps
-over the B switches.
+`scripts/layout.py` draws obelus_int1 with klayout.db into `build/gds/obelus_int1.gds` (134.3 by 139.3 um,
+18,694 um2). The ramp and kI units fill the left column in seven slots of 9 um, in the order A A B A A with a tied
+dummy at each end. Each slot holds, from the bottom up, the unit's 30 kOhm res_high_po, the 60/6 mirror turned over
+so that its gate faces the resistor, and the 10/0.5 LVT cascode. The resistor's upper head reaches the mirror
+source in met2 over the NBIAS strap, and its lower head sits on the substrate tie along the bottom edge, so the
+resistors keep the mirrors' common centroid. The dummy slots have their resistor shorted to VSS. A p-tap strip
+runs between every two mirrors, and a second tie runs above the cascodes.
+
+The steering pair (XMSO, XMSD) is drawn by `steering()` alone, which takes the IR bus and returns the O1 and dump
+buses. Steering at the cascode gates can replace it without touching the units. The preset PMOS sits beside it
+in its own well.
+
+The right column holds the X switch and the two B switches (100 and 32 fingers of 8 um) along the bottom, Cs
+above them and Cf at the top, level with the cascodes, so that O1 reaches the Cf top plate in a short met4 strap.
+Cs and Cf are two by two arrays of 25 um cap_mim_m3_1 units. RS_A comes up from the X switch in met4, B reaches
+the Cs bottom plate through met3 straps over the B switches, and VREF drops in met3 between the columns to a met2
+track above the switches.
+
+Each device is drawn by `mos(name, w, l, fingers)` and each resistor by `resistor(name, w, l, legs)`, so a new
+unit is a change of the arguments of `draw()`. The resistor is folded into three legs of 63.5 um. Magic reads the
+length of a folded res_high_po as its body area over w, less w/2 at each inner corner, and the legs are sized for
+that. It extracts l = 183.285 against 183.29 in the schematic, well inside the 1 % that LVS allows.
 
 The schematic's wire-load estimates (CIR, CBB, CXW, CZB and COW) are ideal capacitors, which LVS refuses.
 `make layout` therefore writes `build/lvs/obelus_int1.spice` without them, and `signoff/obelus_int1.toml` takes
@@ -104,14 +118,24 @@ estimates.
 
 | net | estimate | extracted to VSS | extracted in all |
 |---|---|---|---|
-| IR | 15 fF | 3.5 fF | 9.8 fF |
-| B | 60 fF | 45.7 fF | 509 fF |
-| RS_A | 20 fF | 6.5 fF | 245 fF |
-| RS_B | 60 fF | 41.7 fF | 274 fF |
-| O1 | 10 fF | 6.1 fF | 240 fF |
+| IR | 15 fF | 7.1 fF | 17.9 fF |
+| B | 60 fF | 47.3 fF | 509 fF |
+| RS_A | 20 fF | 8.3 fF | 244 fF |
+| RS_B | 60 fF | 43.4 fF | 273 fF |
+| O1 | 10 fF | 8.1 fF | 240 fF |
 
-Most of the rest lies beside the capacitors. Magic puts 232 fF between RS_A and B and 229 fF between O1 and
-RS_B (about 4.5 % of Cs and of Cf), and 155 fF between B and VCM in the 800 um switch.
+The wiring of the whole cell comes to 1026 fF. Most of it lies beside the capacitors. Magic puts 232 fF between
+RS_A and B and 230 fF between O1 and RS_B (about 4.5 % of Cs and of Cf), and 155 fF between B and VCM in the
+800 um switch. IR now runs across seven slots, and half of its 17.9 fF couples to VREF (2.9 fF, on the bus beside
+it), NCASC and the units' inner nodes.
+
+G from `benches/int1_gain.sp` at 2.5 kOhm:
+
+| corner | schematic | extraction |
+|---|---|---|
+| tt, 1.8 V, 27 C | 0.877 | 0.874 |
+| ss, 1.62 V, -40 C | 0.893 | 0.889 |
+| ff, 1.98 V, 125 C | 0.836 | 0.835 |
 
 - **Units split into fingers.** The first drawing had each 5/1 unit as two fingers of 2.5 um. On the extraction
   the `int1_gain` bench read G at 0.846, 0.828 and 0.818 (tt, ss, ff) against 0.884, 0.896 and 0.870 on the
@@ -122,6 +146,17 @@ RS_B (about 4.5 % of Cs and of Cf), and 155 fF between B and VCM in the 800 um s
 - **Capacitance beside the MIM units.** The 229 fF between O1 and RS_B looked like met4 over met3 under the
   whole top plate. A met4 plate of stripes over the via3 rows only lowered it to 177 fF and left G unchanged, so
   the full plate stays.
+- **Gain bench on the old reference.** After the move to 60/6 units over 30 kOhm, `benches/int1_gain.sp` still
+  biased them from a 5/1 reference without degeneration. The units carried about 12 uA instead of 20 uA, and G
+  read 0.53, 0.47 and 0.61 (tt, ss, ff) on the schematic itself. Fix: the bench's bias repeats obelus_bias, with
+  the unit, its resistor and its cascode as the NBIAS reference and a 0.42/0.5 LVT diode over 156 kOhm at 1.25 uA
+  for NCASC.
+- **Long mirrors far from a tap.** Magic's full rules flagged 14 places (LU.2) where a mirror's diffusion lay more
+  than 15 um from a p-tap, because the 60 um fingers reach far from the ties at the bottom and above the cascodes.
+  KLayout's deck has no such rule. Fix: a tap strip between every two mirrors, tied to VSS on the mirror row's
+  met2 bus, which widened the slot from 8 to 9 um.
+- **Planted fault against the redrawn script.** `tests/faults/ki_drain.patch` still applied, but only with fuzz
+  and 92 lines off. It is regenerated against the new script, and LVS still catches it.
 
 ## Ramp source and kI units
 
