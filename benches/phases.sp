@@ -6,7 +6,7 @@ obelus_phases slot controller, four cycles after reset against the slot table
 .param tclk=30n
 .param trelease={tclk+20n}
 .param ts0={tclk+period}
-.param tstop={ts0+31.5*period+5n}
+.param tstop={ts0+31.5*period+10n}
 .csparam vsupply={vdd}
 .csparam period={period}
 .csparam half={half}
@@ -105,9 +105,12 @@ foreach tsample 10n 45n 80n 140n
 end
 
 * SLOT SAMPLES
-* Each output is read at the first time point 3 ns after every MCLK edge and held against the
+* Each output is read at the first time point 6 ns after every MCLK edge and held against the
 * slot table. Where the table says a switch opens at a slot start or closes at its middle, the
 * crossing is timed.
+* The controls behind the delay gates (BCM, BREF, SMP2T) and the DAC selects take 3 to 6 ns at
+* ss, 1.62 V, -40 C. No switch acts on them sooner: the ramp that follows the preset is the
+* earliest use, and its order is read below as preset_ramp_ns.
 let least_gap = 1
 let least_preset_gap = 1
 let m = 0
@@ -117,7 +120,7 @@ while m < 64
   let c = floor(n/8)
   let s = n - 8*c
   let te = ts0 + n*period
-  let t = te + h*half + 3n
+  let t = te + h*half + 6n
   foreach node $outputs
     let p_$node = e_$node
   end
