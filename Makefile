@@ -56,8 +56,11 @@ gds:
 layout: gds
 	signoff extract signoff/obelus_int1.toml
 
-extract-sim decim datasheet:
+decim datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+
+extract-sim: layout
+	signoff sim signoff/obelus.toml tran --corner $(CORNER) --samples 0 --out build/extract-sim-$(CORNER)
 
 linearity:
 	@mkdir -p build
