@@ -23,7 +23,8 @@ XMkic vref ncasc ki_mid 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 p
 Vdrain drain 0 0.35
 XMub unit_mid nbias unit_src 0 sky130_fd_pr__nfet_01v8 w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XRub unit_src 0 0 sky130_fd_pr__res_high_po w=2 l=183.29
-XMuc drain ncasc unit_mid 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMus unit_on vdd unit_mid 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a unit's share of the steering switch
+XMuc drain ncasc unit_on 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .control
 set num_threads=1

@@ -1,26 +1,38 @@
 .subckt obelus_int1 VDD VSS NBIAS NCASC VCM VREF RS_A RS_B O1 XCM BCM BREF PRE1_B RAMP1 RAMP1_B
 
 * RAMP SOURCE, FOUR UNITS OF 5 UA
-XMI1 NI1 NBIAS SI1 VSS sky130_fd_pr__nfet_01v8 w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; large area for 1/f noise and matching
-XMI2 NI2 NBIAS SI2 VSS sky130_fd_pr__nfet_01v8 w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMI3 NI3 NBIAS SI3 VSS sky130_fd_pr__nfet_01v8 w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMI4 NI4 NBIAS SI4 VSS sky130_fd_pr__nfet_01v8 w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMI1 NI NBIAS SI1 VSS sky130_fd_pr__nfet_01v8 w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; large area for 1/f noise and matching
+XMI2 NI NBIAS SI2 VSS sky130_fd_pr__nfet_01v8 w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMI3 NI NBIAS SI3 VSS sky130_fd_pr__nfet_01v8 w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMI4 NI NBIAS SI4 VSS sky130_fd_pr__nfet_01v8 w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XRI1 SI1 VSS VSS sky130_fd_pr__res_high_po w=2 l=183.29 ; 30 kOhm, 0.15 V of degeneration
 XRI2 SI2 VSS VSS sky130_fd_pr__res_high_po w=2 l=183.29
 XRI3 SI3 VSS VSS sky130_fd_pr__res_high_po w=2 l=183.29
 XRI4 SI4 VSS VSS sky130_fd_pr__res_high_po w=2 l=183.29
-XMC1 IR NCASC NI1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; LVT cascode keeps O1 down to 0.35 V
-XMC2 IR NCASC NI2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMC3 IR NCASC NI3 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMC4 IR NCASC NI4 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-CIR IR VSS 15f ; wire, four units to the steering pair
 
-* STEERING INTO O1 OR THE DUMP
-XMSO O1 RAMP1 IR VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; small, its charge injection lands on O1
-XMSD VDD RAMP1_B IR VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; dump keeps the cascodes biased between ramps
+* STEERING BELOW THE CASCODES
+* The pair sits at the unit drains, where it has the whole gate drive and drops about 4 mV, so O1 sees only the
+* cascode drains and no switched node follows O1 down at the end of a long ramp.
+XMSO SO RAMP1 NI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; regular Vth, held off 0.27 V below its source
+XMSD SD RAMP1_B NI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+CNI NI VSS 10f ; wire, four units to the steering pair
+
+* CASCODES INTO O1 AND THE DUMP
+* Both sides repeat the unit cascode, so NI stays put when the current changes sides. SO floats between ramps
+* on purpose. Pulled up to VDD it turned the O1 cascodes on backwards once O1 fell below NCASC less a threshold
+* (26 nA at 0.5 V, tt).
+XMC1 O1 NCASC SO VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; LVT cascode keeps O1 down to 0.35 V
+XMC2 O1 NCASC SO VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMC3 O1 NCASC SO VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMC4 O1 NCASC SO VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMD1 VDD NCASC SD VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMD2 VDD NCASC SD VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMD3 VDD NCASC SD VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMD4 VDD NCASC SD VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * KI SINK AT VREF, ONE UNIT
-XMK VREF NCASC NK VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMK VREF NCASC NKS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMKS NKS VDD NK VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; always on, a unit's share of the steering drop keeps I/kI exact
 XMKI NK NBIAS SK VSS sky130_fd_pr__nfet_01v8 w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XRKI SK VSS VSS sky130_fd_pr__res_high_po w=2 l=183.29
 
