@@ -258,31 +258,3 @@ A large overshoot needs an offset that is quiet in band and follows it within 0.
 take the offset from a charge (a MIM ratio with a reference step sampled while the detector is idle) or
 from a chopped current, or stop the ramp in two steps so that the fine slope, and with it the overshoot, is
 small.
-  deck gives a second difference of 0.06 mV in u over 0.5, 2.5 and 4.5 kOhm, the new units 0.40 mV. Cascodes
-  of 10/0.5 instead of 20/0.5 gave 0.26 mV and 0.103 %, 0.146 % at ff. Fix: the switches moved below the
-  cascodes, so O1 sees only cascode drains. The second difference is now 0.04 mV at tt, and the model reads
-  0.019, 0.060 and 0.032 % at tt, ss and ff. At O1 = 0.35 V the cascode keeps 13 mV above Vdsat at ss (it had
-  -7 mV behind the old switch). The cascode drains add load on O1, and the `gain` bench reads G at 0.852, 0.862
-  and 0.841 at tt, ss and ff (0.866 at tt before).
-- **Source node pulled up between ramps.** A PMOS that held SO at VDD between ramps kept the O1 cascodes off
-  from their source, but they then conducted backwards into O1 once O1 fell below NCASC less a threshold
-  (0.8 nA at 0.6 V, 26 nA at 0.5 V and 0.7 uA at 0.4 V, tt). Fix: SO floats between ramps. It then rises about
-  0.29 V after each stop through the O1 cascodes, which takes about 12 fC from O1, always the same. The offset
-  of u moved from -3.3 to -7.8 mV at tt, and the model's reading at 2.5 kOhm from 0.681 to 0.659, below the
-  0.67 of the mean row if the transient agrees. A half-size dummy switch on SO won back only 0.4 mV, so the
-  threshold must be centred again with the new detector.
-- **NCASC kick.** With SO alone pulled up, the two sides swung by different amounts at each edge and NCASC sat
-  6 mV low through the ramp. With both source nodes floating the switching edges nearly cancel, but the gate-drain
-  overlap of the four O1 cascodes now couples O1 into NCASC. The preset lifts NCASC by 3 to 5 mV (0.1 to 0.3 mV
-  before), and NCASC then falls with O1 through the ramp, to between -0.4 and -3.7 mV at the end. The model
-  includes it, and more decoupling on NCASC would cut it at the cost of start-up time.
-- **Nonlinearity left at ss.** An ideal 20 uA source in place of the ramp source reads 0.071 % at ss (curvature
-  -21 uV/kOhm2), so the 0.060 % that remains there comes from outside the ramp source.
-- **Leakage into O1 at ff.** The leak bench reads -0.85 nA at ff, 1.98 V, 125 C (0.035 nA before). It is the
-  junction leakage of the four O1 cascodes, about 0.11 nA at each drain and each floating source, and does not
-  change with the switch length. Sharing drains in the layout would halve it.
-- **Unit output resistance at ff.** The bias bench's test unit, now with its share of the switch, gives 47 MOhm
-  at 0.9 V at ff (target 100) and 7.6 mV of least headroom, because the unit sits only 8 to 10 mV above Vdsat
-  there. Cascodes of 20/0.5 for the whole I/kI family give 129 MOhm, but leave the cascode at O1 = 0.35 V
-  without margin (-1 mV at ff) unless NCASC is lowered, which the second integrator and the detector share.
-  Still open.
