@@ -216,20 +216,35 @@ def resistor(name, w, l, legs=3, gap=0.48):
     return Resistor(cell, heads, width, height)
 
 
-def steering(top, ramp, x, y):
-    """XMSO into O1 and XMSD into the dump, both fed from the ramp bus. Returns the O1 and VDD buses."""
-    steer = mos("steer", 1, 0.15, 1, lvt=True, reach=1.0)
-    into = Placed(top, steer, x, y)
-    dump = Placed(top, steer, x + 1.4, y)
-    tie(top, into.columns[0], ramp)
-    tie(top, dump.columns[0], ramp)
-    output = bus(top, y - 0.25, into.columns[1].left - 0.05, x + 6.2)
-    supply = bus(top, y + 0.3, dump.columns[1].left - 0.05, x + 8.1)
-    tie(top, into.columns[1], output)
-    tie(top, dump.columns[1], supply)
-    label(top, "met1", "RAMP1", into.gate.center().x, into.gate.center().y)
-    label(top, "met1", "RAMP1_B", dump.gate.center().x, dump.gate.center().y)
-    return output, supply
+class Steering:
+    """XMSD and XMSO below the dump and O1 cascode quads. Each switch is turned over so that its gate faces down
+    and its drain strip runs straight up into the first source strip of its quad."""
+
+    def __init__(self, top, switch, quad, x, y, gap=0.6):
+        self.dump = Placed(top, quad, x, y)
+        self.into = Placed(top, quad, self.dump.right + gap, y)
+        reach = -switch.columns[0].bottom
+        switch_top = snap(self.dump.columns[0].bottom - reach + 0.1)
+        offset = switch.columns[1].center().x
+        self.dump_switch = Placed(top, switch, self.dump.columns[0].center().x - offset, switch_top, flip=True)
+        self.into_switch = Placed(top, switch, self.into.columns[0].center().x - offset, switch_top, flip=True)
+        self.ramp_level = snap(switch_top - switch.height / 2 - BUS / 2)
+
+        # SOURCES AND O1
+        level = snap(self.dump.columns[0].bottom + 0.05)
+        for placed in (self.dump, self.into):
+            sources = placed.columns[::2]
+            rail = bus(top, level, sources[0].left - 0.05, sources[-1].right + 0.05)
+            for column in sources:
+                tie(top, column, rail)
+        drains = self.into.columns[1::2]
+        self.output = bus(top, level + 0.6, drains[0].left - 0.05, drains[-1].right + 0.05)
+        for column in drains:
+            tie(top, column, self.output)
+
+        box(top, "met1", self.dump.gate.left, self.dump.gate.bottom, self.into.gate.right, self.into.gate.top)
+        label(top, "met1", "RAMP1", self.into_switch.gate.center().x, self.into_switch.gate.center().y)
+        label(top, "met1", "RAMP1_B", self.dump_switch.gate.center().x, self.dump_switch.gate.center().y)
 
 
 def draw(unit_w=60.0, unit_l=6.0, fingers=1, cascode_w=10.0, cascode_l=0.5, resistor_w=2.0, resistor_l=183.29):
@@ -240,15 +255,20 @@ def draw(unit_w=60.0, unit_l=6.0, fingers=1, cascode_w=10.0, cascode_l=0.5, resi
     mirror_dummy = mos("unit_mirror_dummy", unit_w, unit_l, fingers, tied=True)
     cascode = mos("unit_cascode", cascode_w, cascode_l, fingers, lvt=True)
     cascode_dummy = mos("unit_cascode_dummy", cascode_w, cascode_l, fingers, lvt=True, tied=True)
+    # Four cascodes on one diffusion share their drains pairwise, which halves the drain junction on O1.
+    quad = mos("steer_cascode", 4 * cascode_w, cascode_l, 4 * fingers, lvt=True, reach=1.3)
+    switch = mos("steer_switch", 4, 0.15, 1, reach=0.7)
+    share = mos("unit_switch", 1, 0.15, 1)
     degeneration = resistor("unit_resistor", resistor_w, resistor_l)
-    preset = mos("preset", 6, 0.5, 2, kind="p")
+    preset = mos("preset", 6, 0.5, 2, kind="p", reach=3.2)
     top_up = mos("switch_x", 16, 0.15, 4, lvt=True)
     reset = mos("switch_bcm", 800, 0.15, 100, lvt=True)
     precharge = mos("switch_bref", 256, 0.15, 32, lvt=True)
 
     # FLOORPLAN
     # The units fill the left column. The island switches sit at the bottom of the right column with Cs above
-    # them, and Cf takes the top of that column, level with the cascodes and the steering pair.
+    # them, and Cf takes the top of that column. The steering switches and their cascodes sit between the
+    # columns, level with the kI cascode, so O1 reaches the Cf top plate in a few microns.
     slots = ["dummy", "I1", "I2", "K", "I3", "I4", "dummy"]
     slot = math.ceil(max(mirror.width, degeneration.width) + 2.0)
     edge = slot * len(slots)
@@ -256,21 +276,25 @@ def draw(unit_w=60.0, unit_l=6.0, fingers=1, cascode_w=10.0, cascode_l=0.5, resi
     resistor_bottom = 1.5
     row_bottom = snap(resistor_bottom + degeneration.height + 1.6)
     row_top = row_bottom + mirror.height + 1.1
-    jog = row_bottom + mirror.height + 0.4
 
     # SUBSTRATE TIES AND VSS
     ground = tap(top, "p", -1.5, 0.3, left + 67.5, 0.8)
-    upper_ground = tap(top, "p", -1.5, row_top + cascode.height + 1.1, edge - 0.5, row_top + cascode.height + 1.6)
+    upper_ground = tap(top, "p", -1.5, row_top + cascode.height + 1.1, edge + 9.0, row_top + cascode.height + 1.6)
     via(top, "via1", -1.1, ground.center().y)
     via(top, "via1", -1.1, upper_ground.center().y)
     box(top, "met2", -1.3, 0.35, -0.9, upper_ground.top)
 
+    # STEERING
+    steering = Steering(top, switch, quad, edge + 1.5, row_top)
+
     # RAMP AND KI UNITS
-    # Seven slots in the order A A B A A with a dummy at each end. Each slot holds its resistor at the bottom, the
-    # mirror turned over so that its gate faces the resistor, and the cascode above. The resistor's upper head
-    # reaches the mirror source in met2 over the gate strap, and a met1 jog joins mirror drain and cascode source.
+    # Seven slots in the order A A B A A with a dummy at each end. Each slot holds its resistor at the bottom and
+    # the mirror turned over so that its gate faces the resistor. The resistor's upper head reaches the mirror
+    # source in met2 over the gate strap. The ramp mirrors' drains meet on the NI bus across the mirror row. Only
+    # the kI slot has a live cascode above its mirror, with its share of the steering switch beside it, and the
+    # others keep tied dummies there.
     mirror_vss = bus(top, row_bottom + mirror.height / 2 - BUS / 2, -1.3, edge + 0.3)
-    ramp = bus(top, row_top + 0.3, 0.5, edge + 3.5)
+    ramp = bus(top, steering.ramp_level, slot + 0.5, steering.into_switch.columns[0].right + 0.05)
     reference = bus(top, row_top + 1.0, slot * 3, edge + 0.9)
     cascode_vss = bus(top, row_top + 1.8, -1.3, edge - 0.5)
     low, high = [], []
@@ -283,7 +307,7 @@ def draw(unit_w=60.0, unit_l=6.0, fingers=1, cascode_w=10.0, cascode_l=0.5, resi
 
         lower = Placed(top, mirror_dummy if name == "dummy" else mirror, centre - mirror.width / 2,
                        row_bottom + mirror.height, flip=True)
-        upper = Placed(top, cascode_dummy if name == "dummy" else cascode, centre - cascode.width / 2, row_top)
+        upper = Placed(top, cascode if name == "K" else cascode_dummy, centre - cascode.width / 2, row_top)
         low.append(lower)
         high.append(upper)
 
@@ -297,44 +321,73 @@ def draw(unit_w=60.0, unit_l=6.0, fingers=1, cascode_w=10.0, cascode_l=0.5, resi
         for column in sources:
             via(top, "via1", column.center().x, y)
 
+        if name != "K":
+            for column in upper.columns:
+                tie(top, column, cascode_vss)
         if name == "dummy":
             for column in lower.columns:
                 tie(top, column, mirror_vss)
-            for column in upper.columns:
-                tie(top, column, cascode_vss)
-            continue
-        for column in upper.columns[1::2]:
-            tie(top, column, reference if name == "K" else ramp)
-        inner = lower.columns[1::2] + upper.columns[::2]
-        for column in inner:
-            box(top, "met1", column.left, min(column.top, jog), column.right, max(column.bottom, jog + 0.3))
-        box(top, "met1", min(c.left for c in inner), jog, max(c.right for c in inner), jog + 0.3)
-    for row in (low, high):
-        box(top, "met1", row[1].gate.left, row[1].gate.bottom, row[-2].gate.right, row[-2].gate.top)
+        elif name != "K":
+            for column in lower.columns[1::2]:
+                tie(top, column, ramp)
+        else:
+            sink = upper
+            for column in upper.columns[1::2]:
+                tie(top, column, reference)
+            drains = lower.columns[1::2]
+            sink_switch = Placed(top, share, drains[-1].center().x - share.columns[1].center().x, row_top + 2.4)
+            riser = sink_switch.columns[1]
+            for column in drains:
+                box(top, "met1", column.left, column.top - 0.01, column.right, riser.bottom + 0.01)
+            box(top, "met1", drains[0].left, riser.bottom - 0.3, drains[-1].right, riser.bottom + 0.01)
+            # NKS crosses the kI cascode's drain strip in met2.
+            level = riser.center().y
+            box(top, "met2", upper.columns[0].center().x - 0.16, level - 0.15, sink_switch.columns[0].center().x
+                + 0.16, level + 0.15)
+            for column in upper.columns[::2]:
+                via(top, "via1", column.center().x, level)
+            via(top, "via1", sink_switch.columns[0].center().x, level)
+    for column in steering.dump_switch.columns[:1] + steering.into_switch.columns[:1]:
+        tie(top, column, ramp)
+    box(top, "met1", low[1].gate.left, low[1].gate.bottom, low[-2].gate.right, low[-2].gate.top)
     # A substrate tie between every two mirrors keeps their drains within LU.2's 15 um of a tap.
     for n in range(len(slots) + 1):
         tap(top, "p", slot * n - 0.205, row_bottom + 0.1, slot * n + 0.205, row_bottom + mirror.height - 0.1)
         via(top, "via1", slot * n, mirror_vss.center().y)
     box(top, "nsdm", high[0].left - MARGIN, row_top - 0.13, high[-1].right + MARGIN, row_top + cascode.height + 0.13)
-    box(top, "lvtn", high[0].left - MARGIN, row_top - 0.18, high[-1].right + MARGIN, row_top + cascode.height + 0.18)
+    # The kI switch is a regular device, so the LVT implant of the row stops short of it.
+    box(top, "lvtn", high[0].left - MARGIN, row_top - 0.18, sink.right + MARGIN, row_top + cascode.height + 0.18)
+    box(top, "lvtn", high[4].left - MARGIN, row_top - 0.18, high[-1].right + MARGIN, row_top + cascode.height + 0.18)
     first, last = slot / 2 - degeneration.width / 2, edge - slot / 2 + degeneration.width / 2
     resistor_top = resistor_bottom + degeneration.height
     for layer, margin in (("npc", 0.095), ("psdm", 0.11), ("rpm", 0.2)):
         box(top, layer, first - margin, resistor_bottom - margin, last + margin, resistor_top + margin)
     label(top, "met1", "NBIAS", low[3].gate.center().x, low[3].gate.center().y)
-    label(top, "met1", "NCASC", high[3].gate.center().x, high[3].gate.center().y)
+    label(top, "met1", "NCASC", sink.gate.center().x, sink.gate.center().y)
 
-    # STEERING PAIR AND PRESET
-    output, supply = steering(top, ramp, edge + 1.5, row_top + 1.0)
-    pull = Placed(top, preset, edge + 6.5, row_top - 0.1)
-    well_tie = tap(top, "n", edge + 9.0, pull.bottom, edge + 9.5, pull.top)
-    box(top, "nwell", edge + 6.1, pull.bottom - 0.4, edge + 9.9, pull.top + 0.4)
-    for column in pull.columns[::2]:
+    # NCASC AND VDD
+    # Both run in met2 from the kI slot to the steering over the tied dummy cascodes. VDD feeds the kI switch
+    # gate, the dump drains, and the preset with its well.
+    gate_level = sink.gate.center().y
+    box(top, "met2", sink.gate.center().x - 0.16, gate_level - 0.15, steering.dump.gate.left + 0.5, gate_level + 0.15)
+    via(top, "via1", sink.gate.center().x, gate_level)
+    via(top, "via1", steering.dump.gate.left + 0.3, gate_level)
+    supply_level = sink_switch.gate.center().y
+    pull = Placed(top, preset, steering.into.right + 1.3, supply_level - 1.5)
+    supply = bus(top, supply_level - BUS / 2, sink_switch.gate.center().x - 0.16, pull.columns[-1].right + 0.05)
+    via(top, "via1", sink_switch.gate.center().x, supply_level)
+    for column in steering.dump.columns[1::2] + pull.columns[::2]:
         tie(top, column, supply)
+    output = steering.output
+    box(top, "met2", output.left, output.bottom, pull.columns[1].right + 0.05, output.top)
     tie(top, pull.columns[1], output)
-    via(top, "via1", well_tie.center().x, supply.center().y)
+    well_tie = tap(top, "n", pull.left + 0.1, pull.top + 0.8, pull.right - 0.1, pull.top + 1.3)
+    box(top, "nwell", pull.left - 0.4, pull.bottom - 0.4, pull.right + 0.4, well_tie.top + 0.3)
+    x = well_tie.center().x
+    via(top, "via1", x, well_tie.center().y)
+    box(top, "met2", x - 0.16, supply_level, x + 0.16, well_tie.center().y)
     label(top, "met1", "PRE1_B", pull.gate.center().x, pull.gate.center().y)
-    label(top, "met2", "VDD", edge + 8.2, supply.center().y)
+    label(top, "met2", "VDD", steering.dump.right + 0.3, supply_level)
 
     # ISLAND SWITCHES
     x_switch = Placed(top, top_up, left, 1.5)
@@ -399,9 +452,10 @@ def draw(unit_w=60.0, unit_l=6.0, fingers=1, cascode_w=10.0, cascode_l=0.5, resi
 
     # O1 and RS_A come down in met4 from the top plates.
     level = output.center().y
-    stack(top, edge + 5.0, level, "met4")
-    box(top, "met4", edge + 4.5, level - 0.5, left + 12.5, level + 0.5)
-    label(top, "met4", "O1", edge + 7.0, level)
+    riser = snap((steering.into.right + pull.left) / 2)
+    stack(top, riser, level, "met4")
+    box(top, "met4", riser - 0.25, level - 0.5, left + 12.5, level + 0.5)
+    label(top, "met4", "O1", riser + 1.0, level)
     plate_x = x_switch.columns[1].center().x
     stack(top, plate_x, island.center().y, "met4")
     box(top, "met4", plate_x - 0.5, island.center().y - 0.25, plate_x + 0.5, 15.0)
