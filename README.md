@@ -165,7 +165,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list below, and
 
 `signoff/obelus_int1.toml` judges the drawn first integrator (kind analog): DRC in KLayout and Magic, LVS, the
 extraction, and the sampling gain G of `benches/int1_gain.sp` at least 0.80 at the three corners on that
-extraction. A planted fault wires the kI cascode's drain to IR, which LVS must catch. It has no locked limits of
+extraction. A planted fault ties the kI cascode's drain to VSS, which LVS must catch. It has no locked limits of
 its own, so its corners are copied from the modulator's. `make signoff`
 builds the layout first (about 3 s). The modulator's configuration still simulates the schematic of
 obelus_int1, wire-load estimates included. Layout notes are in `doc/design_notes.md`.

@@ -98,14 +98,24 @@ Failures met while building the first transistor-level modulator, with their cau
 `scripts/layout.py` draws obelus_int1 with klayout.db into `build/gds/obelus_int1.gds` (134.3 by 139.3 um,
 18,694 um2). The ramp and kI units fill the left column in seven slots of 9 um, in the order A A B A A with a tied
 dummy at each end. Each slot holds, from the bottom up, the unit's 30 kOhm res_high_po, the 60/6 mirror turned over
-so that its gate faces the resistor, and the 10/0.5 LVT cascode. The resistor's upper head reaches the mirror
+so that its gate faces the resistor, and a 10/0.5 LVT cascode. The resistor's upper head reaches the mirror
 source in met2 over the NBIAS strap, and its lower head sits on the substrate tie along the bottom edge, so the
 resistors keep the mirrors' common centroid. The dummy slots have their resistor shorted to VSS. A p-tap strip
 runs between every two mirrors, and a second tie runs above the cascodes.
 
-The steering pair (XMSO, XMSD) is drawn by `steering()` alone, which takes the IR bus and returns the O1 and dump
-buses. Steering at the cascode gates can replace it without touching the units. The preset PMOS sits beside it
-in its own well.
+Only the kI slot has a live cascode. Its share of the steering switch (XMKS, 1/0.15) sits beside it, fed by a met1
+riser from the kI mirror's drain, with NKS crossing the cascode's drain strip in met2. XMKS is a regular device, so
+the row's LVT implant stops short of it. The four ramp slots keep tied dummy cascodes, so the kI cascode sees the
+same neighbours as before. The ramp mirrors' drains meet on the NI bus, which crosses the mirror row in met2 near
+its top.
+
+The steering is drawn by the `Steering` class in the gap between the columns, level with the kI cascode. The eight
+cascodes are two four-finger devices on their own diffusions, the dump quad (XMD1 to XMD4) beside the O1 quad
+(XMC1 to XMC4), 0.6 um apart with the same orientation. Each quad shares its drain strips pairwise, so O1 sees two
+drain strips instead of four. The switches (XMSD, XMSO) are turned over below their quads, and each switch's drain
+strip runs straight up into its quad's first source strip. NCASC and VDD reach the steering in met2 over the tied
+dummies. The preset PMOS sits right of the O1 quad in its own well, and O1 rises in met4 between the two to the Cf
+top plate.
 
 The right column holds the X switch and the two B switches (100 and 32 fingers of 8 um) along the bottom, Cs
 above them and Cf at the top, level with the cascodes, so that O1 reaches the Cf top plate in a short met4 strap.
@@ -118,31 +128,41 @@ unit is a change of the arguments of `draw()`. The resistor is folded into three
 length of a folded res_high_po as its body area over w, less w/2 at each inner corner, and the legs are sized for
 that. It extracts l = 183.285 against 183.29 in the schematic, well inside the 1 % that LVS allows.
 
-The schematic's wire-load estimates (CIR, CBB, CXW, CZB and COW) are ideal capacitors, which LVS refuses.
+The schematic's wire-load estimates (CNI, CBB, CXW, CZB and COW) are ideal capacitors, which LVS refuses.
 `make layout` therefore writes `build/lvs/obelus_int1.spice` without them, and `signoff/obelus_int1.toml` takes
 that copy as the schematic. The modulator's configuration still simulates `cells/obelus_int1.spice` with its
 estimates.
 
 | net | estimate | extracted to VSS | extracted in all |
 |---|---|---|---|
-| IR | 15 fF | 7.1 fF | 17.9 fF |
+| NI | 10 fF | 23.4 fF | 51.9 fF |
 | B | 60 fF | 47.3 fF | 509 fF |
 | RS_A | 20 fF | 8.3 fF | 244 fF |
-| RS_B | 60 fF | 43.4 fF | 273 fF |
-| O1 | 10 fF | 8.1 fF | 240 fF |
+| RS_B | 60 fF | 43.3 fF | 273 fF |
+| O1 | 10 fF | 7.6 fF | 245 fF |
 
-The wiring of the whole cell comes to 1026 fF. Most of it lies beside the capacitors. Magic puts 232 fF between
-RS_A and B and 230 fF between O1 and RS_B (about 4.5 % of Cs and of Cf), and 155 fF between B and VCM in the
-800 um switch. IR now runs across seven slots, and half of its 17.9 fF couples to VREF (2.9 fF, on the bus beside
-it), NCASC and the units' inner nodes.
+The wiring of the whole cell comes to 1035 fF. Most of it lies beside the capacitors. Magic puts 232 fF between
+RS_A and B and 230 fF between O1 and RS_B (about 4.5 % of Cs and of Cf), and 155 fF between B and VCM in the 800 um
+switch. Beyond RS_B, O1 now sees 4.5 fF to SO (the quad's strips side by side), 1.6 fF to NCASC and 1.5 fF to VDD.
+NI is mostly the four 60 um drain strips of the mirrors, which carried 13.7 fF each as separate nodes before, and
+22.8 fF of it couples to NBIAS. The estimate of 10 fF covered only the wire from the units to the pair. NI barely
+moves when the current changes sides, so the difference was left as it is.
 
 G from `benches/int1_gain.sp` at 2.5 kOhm:
 
 | corner | schematic | extraction |
 |---|---|---|
-| tt, 1.8 V, 27 C | 0.877 | 0.874 |
-| ss, 1.62 V, -40 C | 0.893 | 0.889 |
-| ff, 1.98 V, 125 C | 0.836 | 0.835 |
+| tt, 1.8 V, 27 C | 0.841 | 0.849 |
+| ss, 1.62 V, -40 C | 0.858 | 0.866 |
+| ff, 1.98 V, 125 C | 0.816 | 0.826 |
+
+The extraction reads higher than the schematic because the wire-load estimates are pessimistic. The LVS copy
+without them gives 0.852 at tt, and halving the drain junction of the O1 cascodes in the schematic gives 0.843. The
+bench's bias repeats the reference of obelus_bias, which carries no share of the switch, so the bench needed no
+change for the new steering.
+
+With the O1 drains shared, the off leakage into O1 at ff, 1.98 V, 125 C (leak bench bias, obelus_int1 alone)
+is 0.46 nA on the extraction against 0.85 nA on the schematic, which still gives every cascode its own drain.
 
 - **Units split into fingers.** The first drawing had each 5/1 unit as two fingers of 2.5 um. On the extraction
   the `int1_gain` bench read G at 0.846, 0.828 and 0.818 (tt, ss, ff) against 0.884, 0.896 and 0.870 on the
@@ -164,6 +184,9 @@ G from `benches/int1_gain.sp` at 2.5 kOhm:
   met2 bus, which widened the slot from 8 to 9 um.
 - **Planted fault against the redrawn script.** `tests/faults/ki_drain.patch` still applied, but only with fuzz
   and 92 lines off. It is regenerated against the new script, and LVS still catches it.
+- **Planted fault after the steering moved below the cascodes.** The patch wired the kI cascode's drain to the IR
+  bus, which no longer exists, so it failed to apply and the run failed on the faults check. The fault now ties
+  the kI cascode's drain to the VSS bus of the cascode row, and LVS reports VREF short of one drain.
 
 ## Ramp source and kI units
 
@@ -224,7 +247,7 @@ the bias bench's test unit carry an always-on copy of a unit's share of that swi
   -21 uV/kOhm2), so the 0.060 % that remains there comes from outside the ramp source.
 - **Leakage into O1 at ff.** The leak bench reads -0.85 nA at ff, 1.98 V, 125 C (0.035 nA before). It is the
   junction leakage of the four O1 cascodes, about 0.11 nA at each drain and each floating source, and does not
-  change with the switch length. Sharing drains in the layout would halve it.
+  change with the switch length. The layout shares the drains pairwise, and the extraction reads 0.46 nA.
 - **Unit output resistance at ff.** The bias bench's test unit, now with its share of the switch, gives 47 MOhm
   at 0.9 V at ff (target 100) and 7.6 mV of least headroom, because the unit sits only 8 to 10 mV above Vdsat
   there. Cascodes of 20/0.5 for the whole I/kI family give 129 MOhm, but leave the cascode at O1 = 0.35 V
