@@ -47,10 +47,8 @@ model:
 budget:
 	$(PYTHON) scripts/budget_table.py --corner $(CORNER)
 
-# The LVS copy of each drawn cell drops its ideal wire-load capacitors, which the extraction replaces.
 gds:
-	@mkdir -p build/gds build/lvs
-	sed '/^[Cc]/d' cells/obelus_int1.spice > build/lvs/obelus_int1.spice
+	@mkdir -p build/gds
 	$(LAYOUT_PYTHON) scripts/layout.py --out build/gds/obelus_int1.gds --png doc/layout_int1.png
 
 layout: gds

@@ -15,7 +15,6 @@ XRI4 SI4 VSS VSS sky130_fd_pr__res_high_po w=2 l=183.29
 * cascode drains and no switched node follows O1 down at the end of a long ramp.
 XMSO SO RAMP1 NI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; regular Vth, held off 0.27 V below its source
 XMSD SD RAMP1_B NI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-CNI NI VSS 10f ; wire, four units to the steering pair
 
 * CASCODES INTO O1 AND THE DUMP
 * Both sides repeat the unit cascode, so NI stays put when the current changes sides. SO floats between ramps
@@ -49,16 +48,12 @@ XCS1 RS_A B sky130_fd_pr__cap_mim_m3_1 w=25 l=25                                
 XCS2 RS_A B sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCS3 RS_A B sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCS4 RS_A B sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-CBB B VSS 60f                                                                                  ; bottom plate to substrate, estimate
-CXW RS_A VSS 20f                                                                               ; wire from Cs to the pin and its switch
 
 * INTEGRATING CAPACITOR CF, TOP PLATE ON O1
 XCF1 O1 RS_B sky130_fd_pr__cap_mim_m3_1 w=25 l=25                                              ; bottom plate on Z1 keeps O1 light for G
 XCF2 O1 RS_B sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCF3 O1 RS_B sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCF4 O1 RS_B sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-CZB RS_B VSS 60f                                                                               ; bottom plate to substrate, estimate
-COW O1 VSS 10f                                                                                 ; wire to the second integrator
 
 * TOP-UP, RESET AND PRECHARGE SWITCHES
 XMXC RS_A XCM VCM VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; about 1 kOhm at ss, X settles within the top-up

@@ -128,10 +128,10 @@ unit is a change of the arguments of `draw()`. The resistor is folded into three
 length of a folded res_high_po as its body area over w, less w/2 at each inner corner, and the legs are sized for
 that. It extracts l = 183.285 against 183.29 in the schematic, well inside the 1 % that LVS allows.
 
-The schematic's wire-load estimates (CNI, CBB, CXW, CZB and COW) are ideal capacitors, which LVS refuses.
-`make layout` therefore writes `build/lvs/obelus_int1.spice` without them, and `signoff/obelus_int1.toml` takes
-that copy as the schematic. The modulator's configuration still simulates `cells/obelus_int1.spice` with its
-estimates.
+The schematic's wire-load estimates (CNI, CBB, CXW, CZB and COW) were ideal capacitors, which LVS refuses.
+While the modulator still simulated the schematic, `make layout` wrote a copy without them for LVS. Now that
+`signoff/obelus.toml` gives obelus_int1 its layout key, every modulator row simulates the extraction, so the
+estimates are gone from the cell and the table below keeps them for reference.
 
 | net | estimate | extracted to VSS | extracted in all |
 |---|---|---|---|
