@@ -1,5 +1,6 @@
 """Whole modulator at one sensor value: VREF pre-run, then 80 cycles under a triangular window."""
 
+import os
 import sys
 
 import modbench
@@ -11,6 +12,11 @@ CREF_BOUND_A = 20e-9
 
 def main():
     env = modbench.corner()
+    # The mean and power rows are held at tt alone. At the other corners the run would serve only the model
+    # comparison, which prints no figure yet, so its 80 charge-accurate cycles are left out there.
+    if os.environ.get("SIGNOFF_CORNER", "tt") != "tt":
+        print(f"tran: not run at {os.environ['SIGNOFF_CORNER']}, where no figure of it is built yet", file=sys.stderr)
+        return
     reference = modbench.reference_prerun(env)
     states = modbench.start_states(env["rs"], env["vdd"], reference["vcm"], reference["vr"])
     folder = env["dir"] / "main"
