@@ -26,7 +26,7 @@ test: pytest blocks signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-blocks:
+blocks: gds
 	@mkdir -p build
 	@status=0; pids=""; for corner in $(CORNERS); do \
 		signoff sim signoff/obelus.toml $(BLOCK_BENCHES) --corner $$corner --out build/blocks-$$corner \

@@ -15,7 +15,7 @@ sky130_fd_sc_hd cells. The whole modulator runs in ngspice 45.
 
 ```
  IBIAS 5 uA -> obelus_bias -- NBIAS, NCASC ---------------+----------------------+
-               VCM, VTH, VS2, VDAC_HI/LO, kI into VCM       |                      |
+               VCM, VTH = VCM + kI*Rth, VS2, VDAC_HI/LO   |                      |
                                                             v                      v
  RS_A (= X) --+-- Cs --B-- VCM or VREF        obelus_int1: I = 20 uA ramp   obelus_int2: Cs2 samples O1,
    Rs         |                               kI = 5 uA sink at VREF        I2 ramp, preset of O2
@@ -31,8 +31,8 @@ virtual ground Z1, so no switch resistance is read as sensor resistance.
 
 | cell | file | contents |
 |---|---|---|
-| obelus_bias | cells/obelus_bias.spice | bias of the 5 uA unit (NBIAS, NCASC), PMOS copy of kI into VCM, res_high_po divider with VCM, VTH, VS2, VDAC_HI, VDAC_LO and their MIM decoupling |
-| obelus_int1 | cells/obelus_int1.spice | four-unit ramp source with steering, one-unit kI sink at VREF, preset of O1, Cs and Cf of 5 pF, B and X switches |
+| obelus_bias | cells/obelus_bias.spice | bias of the degenerated 5 uA unit (NBIAS, NCASC), PMOS copy of kI into VCM through the threshold resistor (VTH), res_high_po divider with VCM, VS2, VDAC_HI, VDAC_LO and their MIM decoupling |
+| obelus_int1 | cells/obelus_int1.spice | four degenerated 60/6 units steered below their cascodes into O1 or a dump, one-unit kI sink at VREF, preset of O1, Cs and Cf of 5 pF, B and X switches; drawn by scripts/layout.py |
 | obelus_zcd | cells/obelus_zcd.spice | LVT preamplifier into a threshold stage and a latch held until ARM falls |
 | obelus_int2 | cells/obelus_int2.spice | Cs2 of 0.2 pF sampling O1 against VS2, Cf2 of 0.8 pF, half-unit ramp, DAC switches to VDAC_HI and VDAC_LO |
 | obelus_quant | cells/obelus_quant.spice | StrongARM latch with an SR latch |
@@ -55,47 +55,53 @@ virtual ground Z1, so no switch resistance is read as sensor resistance.
 
 ## Results
 
-Figures below are from the schematic (no layout yet), from one `signoff run` of `signoff/obelus.toml` and one
-`make blocks` on this design. Each names its bench, its corner and, for the whole-modulator benches, the sensor
-value.
+Figures below are from this design, from one `signoff run` of `signoff/obelus.toml` (the whole modulator, with
+obelus_int1 simulated from its extracted layout and every other block from its schematic) and one `make blocks`.
+Each names its bench and corner, and the whole-modulator benches run at 2.5 kOhm unless said otherwise.
 
 ### Specification rows
 
-Figures from `signoff sim signoff/obelus.toml BENCH --corner C` on the schematic of this design (no layout yet).
-
 | row | limit | tt, 1.8 V, 27 C | ss, 1.62 V, -40 C | ff, 1.98 V, 125 C | run |
 |---|---|---|---|---|---|
-| mean_2k5 (transistors) | 0.67 to 0.73 | 0.698 | | | `tran` at 2.5 kOhm |
-| power (transistors) | below 250 uW | 110.2 uW | | | `tran` at 2.5 kOhm, bench current counted once |
-| preset_margin (transistors) | at least 50 mV | 273.3 mV | 259.5 mV | 349.6 mV | `preset` |
-| ramp_crossing (transistors) | at least 0 ns | 150.6 ns | 158.3 ns | 158.6 ns | `preset` |
-| trim_drift (transistors) | at most 3 % of range | not run (its own trim condition) | 0.91 % | 3.82 % (unmet, pending) | `trim` |
-| startup (transistors) | at most 20 us | 2.46 us | 2.52 us | 2.32 us | `startup`, worst of a 1 us and a 100 us supply ramp |
-| resolution (model) | at least 12 bit | 8.86 bit (unmet) | 8.69 bit (unmet) | 8.98 bit (unmet) | `model` |
-| nonlinearity (model) | at most 0.1 % of range | 0.068 % | 0.025 % | 0.072 % | `model` |
-| gain error, untrimmed (model) | stretch, within 3 % | -0.79 % | 0.69 % | -2.11 % | `model` |
+| mean_2k5 (transistors) | 0.67 to 0.73 | 0.701 | | | `tran`, reltol 1e-4 |
+| power (transistors) | below 250 uW | 162.6 uW | | | `tran` |
+| preset_margin (transistors) | at least 50 mV | 308.4 mV | 282.0 mV | 299.2 mV | `preset` |
+| ramp_crossing (transistors) | at least 0 ns | 157.2 ns | 160.3 ns | 151.3 ns | `preset` |
+| trim_drift (transistors) | at most 3 % of range | its own trim condition | 2.36 % | 0.11 % | `trim`, charge-balanced readings |
+| startup (transistors) | at most 20 us | 10.3 us | 12.4 us | 7.6 us | `startup` |
+| resolution (model) | at least 12 bit | 10.67 bit (unmet) | 10.86 bit (unmet) | 10.37 bit (unmet) | `model` |
+| nonlinearity (model) | at most 0.1 % of range | 0.021 % | 0.036 % | 0.033 % | `model` |
+| gain error, untrimmed (model) | stretch, within 3 % | -1.50 % | 0.12 % | -3.03 % | `model` |
+| gain error over 16 mismatch samples (model) | stretch, within 3 % | -1.87 to -1.17 % | | | `model`, fixed seeds |
+| model_agreement | within 1 % of range | not built | not built | not built | pending |
 
-The model bench runs five transfers of the first integrator with its detector (reltol 1e-5), the detector bench
-and the kI and Cs runs at the corner, then the loop equations and a sinc3 decimator at OSR 128. Its resolution is
-an estimate from .noise and kT/C. At tt a decision carries 152 uV from the detector (its .noise integral with
-the 1/f), 141 uV from the ramp-source units, 77 uV from the sensor through the detector's band and 29 uV of
-kT/Cs, and the ramp source adds 41 uV of in-band 1/f at the output, against 4.9 uV for 12 bits.
+The resolution is an estimate from .noise and kT/C: the model bench runs five transfers of the first integrator
+with its detector (reltol 1e-5), the detector bench and the kI, Cs and ramp-noise runs at the corner, then the
+loop equations and a sinc3 decimator at OSR 128 with the block noise injected per decision. At tt a decision
+carries 140 uV from the detector, 94 uV from the ramp source, 71 uV from the sensor through the detector's band
+and 29 uV of kT/Cs, against about 60 uV for 12 bits. The ramp source's slow in-band term is 1.5 uV at the
+output.
+
+The whole-modulator decks whose figure is a mean of the charge (`tran`, `trim` and their VREF pre-run) run at
+reltol 1e-4 with a 1 ns step ceiling, because the default tolerance moved the 2.5 kOhm mean by 0.009 (see
+`doc/design_notes.md`). `trim` reads each value from the first integrator's charge balance over 32 cycles.
 
 ### Block figures
 
 | figure | tt | ss, 1.62 V, -40 C | ff, 1.98 V, 125 C | run |
 |---|---|---|---|---|
-| sampling gain G | 0.869 | 0.877 | 0.857 | `gain` (voltage across the sensor over I*Rs in mid ramp) |
-| detector delay t_d at 3.4 V/us | 6.36 ns | 6.24 ns | 6.46 ns | `zcd` |
-| overshoot delta at 3.4 V/us | 21.5 mV | 21.1 mV | 21.9 mV | `zcd` |
-| detector input noise, 1 kHz to 1/(2 t_d) | 152 uV | 128 uV | 200 uV | `zcd`, from .noise (an estimate; ngspice has no periodic noise) |
-| detector tail current while active | 22.0 uA | 22.8 uA | 21.4 uA | `zcd` |
-| VCM | 0.878 V | 0.795 V | 0.970 V | `bias` |
+| sampling gain G (extracted obelus_int1) | 0.861 | 0.869 | 0.851 | `gain` |
+| detector delay t_d | 7.35 ns | 7.74 ns | 7.45 ns | `zcd` |
+| overshoot delta | 25.0 mV | 26.3 mV | 25.3 mV | `zcd` |
+| detector tail current while active | 22.0 uA | 22.7 uA | 21.1 uA | `zcd` |
+| VCM | 0.882 V | 0.794 V | 0.973 V | `bias` |
 | kI * Rref, unloaded | 125.0 mV | 125.0 mV | 125.1 mV | `bias` |
-| least stack headroom (Vds - Vdsat) | 78 mV | 95 mV | 51 mV | `bias` |
-| loaded Vr, 2.5 kOhm | 110.3 mV | 112.0 mV | 112.1 mV | `tran` pre-run |
-| recovery from O1 = O2 = 0 V | 0 cycles | 6 cycles | 0 cycles | `recover` (cycles until every ramp starts above VCM and crosses in its window) |
+| least stack headroom (Vds - Vdsat) | 19.6 mV | 12.5 mV | 7.6 mV | `bias` |
+| leakage into O1 (extracted) | 0.003 nA | 0.002 nA | 0.46 nA | `leak` |
+| recovery from O1 = O2 = 0 V | 6 cycles | 6 cycles | 0 cycles | `recover` |
 
+`make crossings` ran the block benches at five crossing corners; `doc/crossings.md` holds the table. The bias
+bench's least headroom is below zero at ss, 1.62 V, 125 C and at ff with the passives high, and is listed.
 
 ## Use
 
@@ -103,6 +109,9 @@ kT/Cs, and the ramp source adds 41 uV of in-band 1/f at the output, against 4.9 
     make model CORNER=ff_1v98_125                   # model bench at one corner
     make budget CORNER=ff                           # noise, nonlinearity and drift split, drift against tt
     make layout                                     # obelus_int1's GDS, doc/layout_int1.png and extraction
+    make extract-sim CORNER=tt                      # tran on the drawn first integrator's extraction
+    make linearity                                  # five sensor values, charge-balanced, doc/linearity.md
+    make crossings                                  # block benches at the crossing corners, doc/crossings.md
     make test                                       # pytest, block benches at three corners, signoff run
 
 `make sim` takes the corner by process (tt, ss or ff) and defaults to tt, that corner's supply and temperature,
@@ -134,16 +143,16 @@ A seeded transient (40 ramps of the detector bench with a PWL white noise of the
 its input) checks the detector's per-decision noise from the spread of the firing time times the slope. It agrees
 with .noise within 20 % at tt (ratio 1.085), ss (0.960) and ff (1.023), so the table keeps the .noise figures.
 
-Figures of this design:
+Figures of this design at ff, 1.98 V, 125 C (`make budget CORNER=ff`, obelus_int1 on its extraction):
 
-| | tt | ss, 1.62 V, -40 C | ff, 1.98 V, 125 C |
-|---|---|---|---|
-| noise at the output, all terms | 47.7 uV (8.72 bit) | 52.6 uV (8.59 bit) | 43.9 uV (8.82 bit) |
-| largest noise terms at the output | ramp source 41.9, detector 1/f 12.6, VCM 11.1, VREF 10.5 uV | ramp source 47.1, VCM 13.2, detector 1/f 12.0, VREF 12.0 uV | ramp source 36.8, detector 1/f 14.2, detector white 12.9 uV |
-| nonlinearity, sum of magnitudes | 18.2 uV (0.026 %) | 9.2 uV (0.013 %) | 26.0 uV (0.038 %) |
-| largest nonlinearity term | reference charge by bit pair, 15.7 uV | reference charge by bit pair, 8.2 uV | reference charge by bit pair, 21.7 uV |
-| drift from tt, sum of magnitudes | | 3.4 mV (5.0 % of range) | 3.2 mV (4.6 % of range) |
-| largest drift terms | | threshold offset -1.88 mV, Cs load on Rref' +0.62 mV, delta +0.41 mV, G +0.39 mV | threshold offset +1.67 mV, Cs load on Rref' -0.58 mV, G -0.51 mV, delta -0.39 mV |
+| part | total | largest terms |
+|---|---|---|
+| noise at the output | 20.5 uV (9.90 bit) | detector 1/f 13.8, detector white 11.8, ramp source 6.3, sensor 5.3, VCM 4.2 uV |
+| nonlinearity, sum of magnitudes | 28.4 uV (0.042 % of range) | reference charge by bit pair 22.9 uV |
+| drift from tt, sum of magnitudes | 3.9 mV (5.6 % of range) | threshold offset -2.37 mV (the res corner of its resistor), Cs load on Rref' -0.58 mV, G -0.49 mV, delta -0.32 mV |
+
+The model does not yet count the detector's in-band 1/f as a slow term, nor the threshold and VREF noise, so it
+reads 10.37 bit at ff where this split gives 9.90.
 
 Some terms are bounds rather than estimates:
 
@@ -166,23 +175,21 @@ SIGNOFF OPEN means that everything that failed is on the pending list below, and
 `signoff/obelus_int1.toml` judges the drawn first integrator (kind analog): DRC in KLayout and Magic, LVS, the
 extraction, and the sampling gain G of `benches/int1_gain.sp` at least 0.80 at the three corners on that
 extraction. A planted fault ties the kI cascode's drain to VSS, which LVS must catch. It has no locked limits of
-its own, so its corners are copied from the modulator's. `make signoff`
-builds the layout first (about 3 s). The modulator's configuration still simulates the schematic of
-obelus_int1, wire-load estimates included. Layout notes are in `doc/design_notes.md`.
+its own, so its corners are copied from the modulator's. `make signoff` builds the layout first (about 3 s).
+`signoff/obelus.toml` gives obelus_int1 its layout key, so every modulator row simulates its extraction, and a
+second planted fault (the preset switch with a 4 um channel, in schematic and layout) must fail the start margin.
+Layout notes are in `doc/design_notes.md`.
 
 ![obelus_int1](doc/layout_int1.png)
 
 ## Pending
 
 `signoff/pending` lists every row that is not met, with its figure and reason, and every part of the
-specification that is not built yet. CI prints it on every run. Not met yet: resolution at every corner (8.7 to
-9.0 bits against 12, the detector and the ramp-source units are the largest terms) and trim_drift at ff, 1.98 V,
-125 C (3.82 % of range against 3). Not built yet: the chopped detector, quieter ramp-source units, the linearity
-and crossing sweeps, the decimator with its flow, the detector's layout, the modulator's rerun on the
-extracted first integrator, the planted faults and the datasheet. The 16-sample mismatch run at tt gives untrimmed gain errors from -7.9 to
-2.6 % (CI's `signoff run`), six samples outside the 3 % stretch goal.
-
-CI took 1192 s on eight cores on a clean clone of this design, with an empty HOME.
+specification that is not built yet. CI prints it on every run. Not met yet: resolution at every corner (10.4 to
+10.9 bits against 12, with the fast detector the largest term) and model_agreement (not built). Not built yet:
+a low-noise first detector (a first attempt was not adopted), the decimator with its flow, the detector's
+layout, the detector-tail fault and the datasheet. The crossings leave the bias bench's least headroom below
+zero at two corners, and the unit's output resistance at ff is under its target.
 
 ## Notes
 
