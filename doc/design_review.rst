@@ -177,18 +177,20 @@ given.
      - The 4/0.15 preset PMOS of O1 leaks 109 nA at ff, 1.98 V, 125 C, and the 4/0.35 LVT PMOS from T to Z2
        leaks 1.6 uA while T sits at VDD in the preset, so Z2 and O2 rise about 0.8 V in s0 to s3.
      - serious
-     - Presets are pfet_01v8 6/0.5 (O1) and 2/0.5 (O2); the T to Z2 PMOS is a regular 8/0.5. ``leak`` at ff
-       reads 0.035 nA into O1, 0.018 nA into Z2 and 0.21 mV of Z2 excursion over four slots. It also shows
-       11 nA of junction leakage from the B node at ff, drawn from VREF while B sits there, a term still to be
-       judged against the drift row.
+     - Presets are pfet_01v8 6/0.5 (O1) and 2/0.5 (O2); the T to Z2 PMOS is a regular 8/0.5. On the drawn
+       first integrator ``leak`` at ff reads 0.46 nA into O1 (junctions of the O1 cascodes, drains shared
+       pairwise), 0.018 nA into Z2, 0.21 mV of Z2 excursion over four slots and 3.5 nA from B while it sits at
+       VREF. ``trim`` at ff, which carries all of these, reads 0.11 % of range.
      - ``leak``, ``preset``, ``trim``
    * - 2
      - The detector is about 2 bits short: white 17.5 nV/rtHz, 1/f corner near 100 kHz.
      - serious
-     - Open. The model bench now measures the split: at tt a decision carries 152 uV from the detector (its
-       .noise integral with the 1/f), 141 uV from the ramp source, 77 uV from the sensor through the detector's
-       band and 29 uV of kT/Cs, and the ramp source adds 41 uV of in-band 1/f at the output. Both the detector
-       and the ramp-source units need a redesign.
+     - Open. The ramp and kI units are now 60/6 over 30 kOhm of res_high_po, steered below their cascodes:
+       the ramp's slow term fell from 41 to 1.5 uV at the output and the model from 8.86 to 10.67 bit at tt
+       (10.86 at ss, 10.37 at ff). A chopped narrow-band detector with a current-made trip offset was tried and
+       not adopted (8.21 bit: its offset current's in-band noise and drift); see the design notes. The fast
+       detector's 140 uV a decision is now the largest term. No reviewer has seen a new detector, because none
+       was adopted.
      - ``model``
    * - 3
      - The 2/0.15 X switch is 8.8 kOhm at ss, 1.62 V, -40 C.
@@ -198,8 +200,10 @@ given.
    * - 4
      - The threshold offset VTH - VCM comes from a divider tap and follows VDD.
      - moderate
-     - Open, with the detector redesign.
-     - ``trim``
+     - VTH is VCM plus kI through a 5.7 kOhm res_high_po (the PMOS kI copy flows through it into VCM),
+       decoupled to VCM, so it no longer follows VDD. ``trim`` reads 2.36 % of range at ss and 0.11 % at ff
+       (0.91 and 3.82 % before).
+     - ``trim``, ``bias``
    * - 5
      - The B switches differ: 59 against 17 Ohm at ss.
      - moderate
@@ -208,15 +212,19 @@ given.
    * - 6
      - The detector enable kicks NBIAS by 3.6 mV.
      - moderate
-     - Open, with the detector redesign.
+     - Partly open. The detector's tail is steered to VDD while it is disabled, so its device never leaves
+       saturation and the enable no longer switches NBIAS's load. The NBIAS move at the crossing was not
+       measured after the change.
      - ``zcd``
    * - 7
      - An apparent bow at tt in three trim readings.
      - serious until explained
-     - The model's transfers at five sensor values with reltol 1e-5 give 0.068 % of range at tt; the default
-       tolerance leaves about 1 mV of state error a cycle, of the size of the bow. The whole-modulator sweep is
-       not built yet.
-     - ``model``
+     - At the default reltol of 1e-3 each transfer of the whole modulator was off by 2 mV rms at the virtual
+       ground and the 2.5 kOhm mean by 0.009 against a run at 1e-5. The charge decks now run at 1e-4 with a
+       1 ns ceiling (within 0.0005), ``trim`` reads the first integrator's charge balance, and
+       ``make linearity`` reads five values that way. The model gives 0.021, 0.036 and 0.033 % of range; the
+       transistor sweep has not been run on this design.
+     - ``model``, ``make linearity``
    * - 8
      - Power counted the bench current twice.
      - moderate
@@ -225,16 +233,20 @@ given.
    * - 9
      - CI takes 53 minutes.
      - moderate
-     - KLU in the whole-modulator decks, one VREF pre-run per condition in ``trim``, no trim run at tt.
+     - KLU in the whole-modulator decks, one VREF pre-run per condition in ``trim``, no trim run at tt, and
+       ``tran`` at tt alone. Still open: the charge-accurate decks cost more, and a clean-clone CI run of this
+       design took 2754 s.
      - CI
    * - 10
      - The phases bench at ss lists 16 late samples.
      - moderate
-     - Open and listed. BCM now has a buf_8 driver for its 800 um switch.
+     - The controls behind the delay gates and the DAC selects need 3 to 6 ns at ss. No switch acts on them
+       sooner, and the order of preset and ramp is read as ``preset_ramp_ns`` (0.8 ns at ss). The bench now
+       reads each control 6 ns after its edge: no wrong sample at any corner.
      - ``phases``
    * - 11
      - The PTAT tail is not needed for t_d.
      - minor
      - Dropped from the pending list. The bias loop has the start-up row: ``startup`` ramps the supply from
-       0 V in 1 us and in 100 us and reads 2.5, 2.5 and 2.3 us at tt, ss and ff.
+       0 V in 1 us and in 100 us and reads 10.3, 12.4 and 7.6 us at tt, ss and ff with 20 pF on NBIAS.
      - ``startup``

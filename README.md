@@ -63,8 +63,8 @@ Each names its bench and corner, and the whole-modulator benches run at 2.5 kOhm
 
 | row | limit | tt, 1.8 V, 27 C | ss, 1.62 V, -40 C | ff, 1.98 V, 125 C | run |
 |---|---|---|---|---|---|
-| mean_2k5 (transistors) | 0.67 to 0.73 | 0.701 | | | `tran`, reltol 1e-4 |
-| power (transistors) | below 250 uW | 162.6 uW | | | `tran` |
+| mean_2k5 (transistors) | 0.67 to 0.73 | 0.706 | | | `tran`, reltol 1e-4 |
+| power (transistors) | below 250 uW | 162.8 uW | | | `tran` |
 | preset_margin (transistors) | at least 50 mV | 308.4 mV | 282.0 mV | 299.2 mV | `preset` |
 | ramp_crossing (transistors) | at least 0 ns | 157.2 ns | 160.3 ns | 151.3 ns | `preset` |
 | trim_drift (transistors) | at most 3 % of range | its own trim condition | 2.36 % | 0.11 % | `trim`, charge-balanced readings |
@@ -190,6 +190,10 @@ specification that is not built yet. CI prints it on every run. Not met yet: res
 a low-noise first detector (a first attempt was not adopted), the decimator with its flow, the detector's
 layout, the detector-tail fault and the datasheet. The crossings leave the bias bench's least headroom below
 zero at two corners, and the unit's output resistance at ff is under its target.
+
+CI took 2754 s on eight cores on a clean clone of this design, with an empty HOME, against the 30 minutes
+aimed at; the spec check alone took 2292 s, most of it the charge-accurate `tran` and `trim` runs and the 16
+mismatch samples of `model`.
 
 ## Notes
 
