@@ -24,7 +24,7 @@ XM7 pre EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 * XM8 runs at the current density of XM6 and trips where the pair balances.
 XM8 fire pre VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same W/L and current as XM6
 XM9 fire EN sink VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small switch for 10 uA
-XM10 sink NCASC foot VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2x the 5/0.5 cascode
+XM10 sink NCASC foot VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; same as the unit cascode
 XM11 foot NBIAS foot_src VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; about 10 uA from the degenerated NBIAS
 XR11 foot_src VSS VSS sky130_fd_pr__res_high_po w=1 l=35.72 ; 12 kOhm
 XM12 fire ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, only holds fire low while off
