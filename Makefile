@@ -21,7 +21,9 @@ endif
 sim:
 	$(PYTHON) scripts/sim.py $(SIM_ARGS)
 
-test: pytest blocks signoff
+# The block benches gate nothing that signoff holds, so they run beside it at a lower priority.
+test: pytest
+	@$(MAKE) --no-print-directory -j2 blocks signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -29,7 +31,7 @@ pytest:
 blocks: gds
 	@mkdir -p build
 	@status=0; pids=""; for corner in $(CORNERS); do \
-		signoff sim signoff/obelus.toml $(BLOCK_BENCHES) --corner $$corner --out build/blocks-$$corner \
+		nice -n 10 signoff sim signoff/obelus.toml $(BLOCK_BENCHES) --corner $$corner --out build/blocks-$$corner \
 			> build/blocks-$$corner.log 2>&1 & pids="$$pids $$!"; \
 	done; for pid in $$pids; do wait $$pid || status=1; done; \
 	for corner in $(CORNERS); do grep -v '^Not a sign-off' build/blocks-$$corner.log; done; exit $$status

@@ -211,12 +211,21 @@ def deck(env, cycles, states=None, extra_save=(), rs=None, operating_point=False
 
 # RUNS
 
+# CPU PRIORITY
+# The 80-cycle run of tran is the longest chain of a sign-off run, and every other bench runs beside it, so
+# those decks run at a lower priority and the 80 cycles keep a core of their own.
+NICENESS = 10
+
+
 def run(text, folder, name):
     """Run one deck with ngspice in batch mode and return its log."""
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.cir"
     path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    command = ["ngspice", "-b", path.name]
+    if NICENESS:
+        command = ["nice", "-n", str(NICENESS)] + command
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or re.search(r"(?i)^\s*error|simulation interrupted|aborted", log, re.M):
@@ -256,7 +265,9 @@ def reset_slot(n):
     return cycle_start(n) + 5.5 * measure.SLOT_S
 
 
-def reference_prerun(env, cycles=16, settle=4):
+# Every cycle draws Cs*Vr from VREF whatever the bits, so a few cycles fix kI and the load of Cs: 8 cycles
+# after 2 read Vr within 0.1 mV of 16 after 4 at tt and ss_1v62_m40.
+def reference_prerun(env, cycles=8, settle=2):
     """Pre-run that finds the loaded Vr: kI from slot s5, Cs's conductance from one reset slot to another."""
     vcm = loaded_vcm(env)
     vr_start = KI_A * RREF_OHM / (1 + RREF_OHM * FS_HZ * CS_F)

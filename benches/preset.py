@@ -10,14 +10,15 @@ import modbench
 
 CYCLES, SETTLE = 24, 4
 STEP_SETTLE_S = 5e-9
-EXTRA = ["z1", "z2", "vth"]
-EXTRA_VECTORS = ["v(rs_b)", "v(xdut.z2)", "v(xdut.vth)"]
+EXTRA = ["z1", "z2", "vth", "o1", "o2"]
+EXTRA_VECTORS = ["v(rs_b)", "v(xdut.z2)", "v(xdut.vth)", "v(xdut.o1)", "v(xdut.o2)"]
 
 # ramp windows: (start slot, end slot, node, threshold node, bit that selects its case)
 RAMPS = {
     "int1": (1, 4, "z1", "vth", "y1"),
     "int2": (5, 7, "z2", "vcm", "bit"),
 }
+OUTPUTS = {"int1": "o1", "int2": "o2"}
 
 
 def cycle_figures(w, vdd, cycles, first, strict=True):
@@ -40,6 +41,25 @@ def cycle_figures(w, vdd, cycles, first, strict=True):
                 slack = start - end
             found.append((level - vcm, slack, name, bit, n))
     return found
+
+
+def ramp_output_low(w, name, cycles, first):
+    """Lowest level of an integrator's output inside its ramp windows from cycle `first` on.
+
+    The ramp source's cascodes carry the ramp only in these windows, so this is the least drain level
+    at which they must stay saturated."""
+    start_slot, end_slot = RAMPS[name][:2]
+    lows = []
+    for n in range(first, cycles):
+        start = modbench.cycle_start(n) + start_slot * measure.SLOT_S
+        end = modbench.cycle_start(n) + end_slot * measure.SLOT_S
+        inside = (w["time"] >= start) & (w["time"] <= end)
+        if np.count_nonzero(inside) < 3:
+            raise measure.MeasureError(f"too few points in the {name} ramp window of cycle {n}")
+        lows.append(float(np.min(w[OUTPUTS[name]][inside])))
+    if not lows:
+        raise measure.MeasureError("no ramp window to read")
+    return min(lows)
 
 
 def ramp_figures(w, vdd, cycles, settle):
@@ -79,7 +99,9 @@ def one_sensor(env, rs):
     states = modbench.start_states(rs, env["vdd"], vcm, vr)
     folder = env["dir"] / f"rs_{rs:.0f}"
     modbench.run(modbench.deck(env, CYCLES, states, EXTRA_VECTORS, rs=rs), folder, "preset")
-    return ramp_figures(modbench.waves(folder, EXTRA), env["vdd"], CYCLES, SETTLE)
+    w = modbench.waves(folder, EXTRA)
+    lows = {name: ramp_output_low(w, name, CYCLES, SETTLE) for name in RAMPS}
+    return ramp_figures(w, env["vdd"], CYCLES, SETTLE) + (lows,)
 
 
 def main():
@@ -96,6 +118,8 @@ def main():
                   file=sys.stderr)
     print(f"margin_mv = {margin[0] * 1e3:.2f}")
     print(f"slack_ns = {slack[0] * 1e9:.2f}")
+    for name, node in OUTPUTS.items():
+        print(f"{node}_ramp_low_v = {min(result[4][name] for result in results):.4f}")
 
 
 if __name__ == "__main__":

@@ -12,6 +12,7 @@ CREF_BOUND_A = 20e-9
 
 def main():
     env = modbench.corner()
+    modbench.NICENESS = 0
     # The mean and power rows are held at tt alone. At the other corners the run would serve only the model
     # comparison, which prints no figure yet, so its 80 charge-accurate cycles are left out there.
     if os.environ.get("SIGNOFF_CORNER", "tt") != "tt":

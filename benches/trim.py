@@ -8,7 +8,9 @@ import measure
 import modbench
 
 TRIM_VDD, TRIM_TEMP = 1.8, 27.0
-DROP, WINDOW = 16, 32
+# The charge balance reads the same mean within 0.0002 from 4 dropped cycles and 24 as from 16 and 32
+# (ss_1v62_m40 and ff_1v98_125, all four readings), so the shorter run serves.
+DROP, WINDOW = 4, 24
 RS_MID = 2500.0
 
 

@@ -92,6 +92,29 @@ def test_ramp_figures_need_both_bits():
         preset.ramp_figures(w, 1.8, 8, 2)
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_ramp_output_low_reads_inside_the_windows_only(order):
+    time = np.linspace(0, modbench.cycle_start(4), 40001)
+    o1 = np.full_like(time, 1.2)
+    lows = [0.70, 0.60] if not order else [0.60, 0.70]
+    for n, low in zip((2, 3), lows):
+        inside = (time > modbench.cycle_start(n) + 2 * measure.SLOT_S) & (time < modbench.cycle_start(n) + 3 * measure.SLOT_S)
+        o1[inside] = low
+    outside = (time > modbench.cycle_start(3) + 6 * measure.SLOT_S) & (time < modbench.cycle_start(3) + 7 * measure.SLOT_S)
+    o1[outside] = 0.30
+    w = {"time": time, "o1": o1}
+    assert preset.ramp_output_low(w, "int1", 4, 0) == pytest.approx(0.60)
+    assert preset.ramp_output_low(w, "int1", 3, 0) == pytest.approx(lows[0])
+
+
+def test_ramp_output_low_needs_samples_in_each_window():
+    time = np.linspace(0, modbench.cycle_start(4), 8)
+    with pytest.raises(measure.MeasureError):
+        preset.ramp_output_low({"time": time, "o1": np.ones_like(time)}, "int1", 4, 0)
+    with pytest.raises(KeyError):
+        preset.ramp_output_low({"time": np.linspace(0, modbench.cycle_start(4), 40001)}, "int2", 4, 0)
+
+
 # TRIM
 
 def test_trimmed_drift_known_answer():
