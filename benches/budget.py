@@ -9,11 +9,11 @@ import modbench
 import loop
 import model
 import modulator
+import noise
 
 PARALLEL_RUNS = 2
 RS_POINTS = np.linspace(modbench.RS_MIN, modbench.RS_MAX, 9)
 RS_MID = 2500.0
-FLICKER_LOW_HZ = 1.0  # lowest frequency of the in-band 1/f, a reading every second
 LOOP_CYCLES = 2048
 PAIR_BITS = (1, 1, 0, 0, 1, 0)  # every bit pair once after the first transfer, state within -0.3 to 3.3 Vr
 PAIR_WINDOW_START = 0.75  # slots into each deck cycle, after the reset edge and before the precharge
@@ -24,32 +24,13 @@ CHECK_RAMPS = 40
 CHECK_STEP_S = 0.5e-9
 CHECK_SEED = "budget/detector-white-noise"
 CHECK_AGREEMENT = 0.2
-NOISE_TERMS = ["kT/Cs", "detector white", "detector 1/f", "sensor", "ramp source", "VCM", "VREF"]
+NOISE_TERMS = noise.TERMS
 NONLINEARITY_TERMS = ["ramp-source output resistance", "reference charge by bit pair", "junctions on the island (X)"]
 BITS_SHOWN = 24
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
-# NETS
-
-def port_net(netlist, instances, instance, cell, port):
-    """Top-level net on a port of one instance, by the port's name in the cell's own .subckt line."""
-    ports = [word.lower() for word in model.subcircuit_lines(netlist, cell)[0].split()[2:]]
-    if port not in ports:
-        raise modbench.BenchError(f"{cell} has no port {port}")
-    words = instances[instance]
-    if len(words) != len(ports) + 2:
-        raise modbench.BenchError(f"{instance} does not wire every port of {cell}")
-    return words[1 + ports.index(port)]
-
-
-def threshold_net(netlist, instances):
-    """Net on the first detector's threshold input; it must come from the bias block."""
-    net = port_net(netlist, instances, "xzcd1", "obelus_zcd", "ref")
-    if net not in instances["xbias"][1:-1]:
-        raise modbench.BenchError(f"the first detector's threshold {net} is not a port of the bias block")
-    return net
-
+# DECK TEXT
 
 def spice_number(text):
     match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
@@ -58,40 +39,7 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-# NOISE EQUATIONS
-
-def white_and_flicker(frequency, density, top):
-    """White density W (V/rtHz) and flicker coefficient K (V^2) of density^2 = W^2 + K/f, fitted up to `top`.
-
-    The fit weighs every point by its own level, so the white floor is not set by the low-frequency end."""
-    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
-    inside = (frequency > 0) & (frequency <= top)
-    if np.count_nonzero(inside) < 10 or not np.all(np.isfinite(density[inside])):
-        raise modbench.BenchError("the detector spectrum is short or not finite below its band top")
-    f, power = frequency[inside], density[inside] ** 2
-    basis = np.column_stack([np.ones_like(f), 1.0 / f]) / power[:, None]
-    (white_power, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(f), rcond=None)
-    if white_power <= 0 or flicker < 0:
-        raise modbench.BenchError("the detector spectrum is no white floor with a 1/f rise")
-    return math.sqrt(white_power), float(flicker)
-
-
-def flicker_rms(flicker, low, high):
-    """rms of a K/f density between two frequencies."""
-    if not 0 < low < high:
-        raise ValueError("need 0 < low < high")
-    return math.sqrt(flicker * math.log(high / low))
-
-
-def noise_rows(terms):
-    """Each term's per-decision and slow parts with its share at the decimator output, and their total."""
-    rows = {name: {"decision": decision, "slow": slow, "output": modulator.output_rms(decision, slow)}
-            for name, (decision, slow) in terms.items()}
-    decision = modulator.combined(*[row["decision"] for row in rows.values()])
-    slow = modulator.combined(*[row["slow"] for row in rows.values()])
-    rows["total"] = {"decision": decision, "slow": slow, "output": modulator.output_rms(decision, slow)}
-    return rows
-
+# NOISE
 
 def bits_alone(span, value):
     """Resolution that one term alone would allow, by the rms rule of the resolution row."""
@@ -292,12 +240,15 @@ def table(corner, figures, tt):
         cells = "".join(f"{value:>14.3f}" for value in values)
         return f"{name:<34}{cells}{percent:>12.4f}" + (f"{bits:>8.2f}" if bits < BITS_SHOWN else f"{'> 24':>8}")
 
+    chop = needed(figures, "detector_chop_khz")
     lines = [f"OBELUS-RATIO budget at {corner}: range at Z {span / 1e3:.3f} mV, "
              f"12.0 bits is {span / (2 ** 12 * math.sqrt(12)):.2f} uV", "",
-             f"{'NOISE':<34}{'decision uV':>14}{'output uV':>14}{'% range':>12}{'bits':>8}"]
+             f"{'NOISE':<34}{'decision uV':>14}{'slow uV':>14}{'output uV':>14}{'% range':>12}{'bits':>8}"]
     for name in NOISE_TERMS + ["total"]:
-        lines.append(row(name, [needed(figures, figure_key("noise", name, "decision_uv")),
-                                needed(figures, figure_key("noise", name, "output_uv"))], span))
+        lines.append(row(name, [needed(figures, figure_key("noise", name, unit))
+                                for unit in ("decision_uv", "slow_uv", "output_uv")], span))
+    lines.append(f"Each term at the sensor value where it is largest; detector 1/f "
+                 + (f"chopped at {chop:g} kHz." if chop > 0 else "unchopped."))
 
     lines += ["", f"{'NONLINEARITY':<34}{'at Z uV':>14}{'% range':>12}{'bits':>8}"]
     total = 0.0
@@ -327,7 +278,7 @@ def table(corner, figures, tt):
 # DECKS
 
 def held_deck(env, instances, threshold):
-    """Ramp current against O1, kI, the threshold, switch resistances and the reference noise, int1 held."""
+    """Ramp current against O1, kI, the threshold and switch resistances, int1 held."""
     lines, _ = model.deck_head(env, "* OBELUS-RATIO budget: ramp source, switches and reference levels")
     lines += [
         *model.int1_held(instances, ramp_on=True),
@@ -360,12 +311,6 @@ def held_deck(env, instances, threshold):
         "set test_current = $&i_ramp",
         "let vdd_level = v(vdd)",
         "set vdd_level = $&vdd_level",
-        f"noise v({threshold},vcm) voff dec 20 1 {model.NOISE_TOP_HZ:g}",
-        "setplot noise1",
-        "wrdata threshold_noise.txt onoise_spectrum",
-        f"noise v(vcm,vref) voff dec 20 1 {model.NOISE_TOP_HZ:g}",
-        "setplot noise3",
-        "wrdata vr_noise.txt onoise_spectrum",
         f"dc voff {-SWEEP_BELOW_VCM} {SWEEP_ABOVE_VCM} 0.005",
         "let o1_level = v(o1) - v(vcm)",
         "let o1_current = -i(eo1)",
@@ -413,15 +358,6 @@ def junction_deck(env, instances, low, high):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def zcd_spectrum_deck(env):
-    """The detector bench as it is, with its input noise spectrum written out after its own control block."""
-    lines = model.zcd_deck(env).rstrip().splitlines()
-    if not lines or lines[-1].strip().lower() != ".end":
-        raise modbench.BenchError("the detector bench does not end with .end")
-    return "\n".join(lines[:-1] + [".control", "setplot noise1", "wrdata zcd_noise.txt inoise_spectrum", ".endc",
-                                   ".end"]) + "\n"
 
 
 def pwl_points(line):
@@ -512,32 +448,12 @@ def firing_spread(time, out, vdd, ramp, count):
 
 # RUNS
 
-def read_spectrum(path):
-    try:
-        raw = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise modbench.BenchError(f"no noise spectrum in {path}: {error}") from error
-    if raw.shape[0] < 10 or raw.shape[1] < 2 or not np.all(np.isfinite(raw)):
-        raise modbench.BenchError(f"the noise spectrum in {path} is short or not finite")
-    return raw[:, 0], raw[:, 1]
-
-
 def held(env, instances, threshold):
     folder = env["dir"] / "held"
     log = modbench.run(held_deck(env, instances, threshold), folder, "held")
     found = model.figures(log, ["i_ramp_a", "ki_a", "vcm_v", "threshold_v", "r_x_ohm", "r_bcm_ohm", "r_bref_ohm"])
     sweep = measure.read_wrdata(folder / "ramp_sweep.txt", ["o1_level", "o1_current"])
     found["sweep"] = (sweep["o1_level"], sweep["o1_current"])
-    found["threshold_noise"] = read_spectrum(folder / "threshold_noise.txt")
-    found["vr_noise"] = read_spectrum(folder / "vr_noise.txt")
-    return found
-
-
-def detector(env):
-    folder = env["dir"] / "zcd"
-    log = modbench.run(zcd_spectrum_deck(env), folder, "zcd")
-    found = model.figures(log, ["td_ns", "delta_mv", "noise_band_mhz", "noise_decision_uv"])
-    found["spectrum"] = read_spectrum(folder / "zcd_noise.txt")
     return found
 
 
@@ -589,7 +505,8 @@ def main():
     env = modbench.corner()
     instances = model.top_instances()
     netlist = modbench.unique_subcircuits(env["netlist"].read_text())
-    threshold = threshold_net(netlist, instances)
+    threshold = model.threshold_net(netlist, instances)
+    chop_hz = model.detector_chop_hz(netlist, instances)
 
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         ref = pool.submit(model.reference, env, instances)
@@ -599,8 +516,9 @@ def main():
         low = levels["vcm_v"] + levels["threshold_v"] - JUNCTION_MARGIN_V
         high = low + current * modbench.RS_MAX + 2 * JUNCTION_MARGIN_V
         futures = {
-            "zcd": pool.submit(detector, env),
+            "zcd": pool.submit(model.detector, env),
             "ramp": pool.submit(model.ramp_noise, env, instances),
+            "island": pool.submit(model.island, env, instances, threshold, model.RS_POINTS),
             "gain": pool.submit(block, env, "gain", ["g"]),
             "leak": pool.submit(block, env, "leak", ["leak_o1_na", "leak_island_na", "leak_vref_na"]),
             "junction": pool.submit(junction, env, instances, low, high),
@@ -608,38 +526,25 @@ def main():
         }
         zcd = futures["zcd"].result()
         band = zcd["noise_band_mhz"] * 1e6
-        white, flicker = white_and_flicker(*zcd["spectrum"], band)
+        white, flicker = noise.white_and_flicker(*zcd["spectrum"], band)
         check = pool.submit(noise_check, env, white)
         results = {name: future.result() for name, future in futures.items()}
         check = check.result()
 
     # SCALE AT Z
-    temp, fs = env["temp"], modbench.FS_HZ
+    fs = modbench.FS_HZ
     cycle = model.CYCLE_SLOTS * model.SLOT
     gain = results["gain"]["g"]
     vr = ref["vr"]
     span = gain * current * (modbench.RS_MAX - modbench.RS_MIN)
-    u_max = gain * current * modbench.RS_MAX
-    out = model.OUTPUT_BAND_HZ
 
     # NOISE
-    frequency, ramp_density, ratio_density = results["ramp"]
-    ramp, ramp_slow = model.ramp_terms(frequency, ramp_density, ratio_density, gain, [modbench.RS_MAX], ref, band)
-    threshold_f, threshold_density = levels["threshold_noise"]
-    vr_f, vr_density = levels["vr_noise"]
-    corner_hz = model.reference_corner_hz(ref)
-    terms = {
-        "kT/Cs": (modulator.kt_c_rms(temp, ref["cs"]), 0.0),
-        "detector white": (white * math.sqrt(band), 0.0),
-        "detector 1/f": (flicker_rms(flicker, out, band), flicker_rms(flicker, FLICKER_LOW_HZ, out)),
-        "sensor": (modulator.thermal_rms(temp, modbench.RS_MAX, band), 0.0),
-        "ramp source": (float(ramp[-1]), ramp_slow),
-        "VCM": (model.band_rms(threshold_f, threshold_density, out, band),
-                model.band_rms(threshold_f, threshold_density, threshold_f[0], out)),
-        "VREF": (model.band_rms(vr_f, vr_density, out, band),
-                 u_max / vr * model.band_rms(vr_f, vr_density, corner_hz, out)),
-    }
-    noise = noise_rows(terms)
+    detector_noise = {"band": band, "white": white, "flicker": flicker, "chop_hz": chop_hz}
+    by_point = [noise.noise_terms({"rs": rs, "gain": gain, "temp": env["temp"], "u": gain * current * rs}, ref,
+                                  detector_noise, results["ramp"], model.at_point(results["island"], index))
+                for index, rs in enumerate(model.RS_POINTS)]
+    terms = noise.worst_terms(by_point)
+    rows = noise.noise_rows(terms)
 
     # NONLINEARITY
     o1_levels, o1_current = levels["sweep"]
@@ -656,8 +561,9 @@ def main():
 
     # FIGURES
     print(f"range_uv = {span * 1e6:.4f}")
-    for name, row in noise.items():
+    for name, row in rows.items():
         print(f"{figure_key('noise', name, 'decision_uv')} = {row['decision'] * 1e6:.4f}")
+        print(f"{figure_key('noise', name, 'slow_uv')} = {row['slow'] * 1e6:.5f}")
         print(f"{figure_key('noise', name, 'output_uv')} = {row['output'] * 1e6:.5f}")
     for name, value in nonlinearity.items():
         print(f"{figure_key('nl', name, 'uv')} = {value * 1e6:.4f}")
@@ -665,6 +571,7 @@ def main():
         print(f"vref_charge_{pair[0]}{pair[1]}_pc = {charge * 1e12:.6f}")
     print(f"detector_white_nv = {white * 1e9:.4f}")
     print(f"detector_flicker_1k_nv = {math.sqrt(flicker / 1e3) * 1e9:.4f}")
+    print(f"detector_chop_khz = {(chop_hz or 0.0) / 1e3:.3f}")
     print(f"check_sigma_uv = {check['sigma'] * 1e6:.4f}")
     print(f"check_expected_uv = {terms['detector white'][0] * 1e6:.4f}")
     drift_inputs = {

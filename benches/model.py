@@ -9,6 +9,7 @@ import numpy as np
 import measure
 import modbench
 import modulator
+import noise
 
 RS_POINTS = [500.0, 1500.0, 2500.0, 3500.0, 4500.0]
 K_RATIO = modbench.KI_A / modbench.RAMP_A
@@ -19,10 +20,15 @@ CONTROL_OHM = 500
 SENSE_OHM = 1e3
 RAMP_O1_ABOVE_VCM = 0.3  # O1 level in the middle of a ramp, V
 NOISE_TOP_HZ = 200e6
-OUTPUT_BAND_HZ = 4e3
+NOISE_POINTS_PER_DECADE = 20
+HOLD_HENRY = 1e12  # open above a few mHz, so the held nodes float in every noise run
+VCM_INTERVAL_S = 4 * measure.SLOT_S  # X released at s0, latest crossing at the end of s3
+TEST_OHM = 1e10  # its noise current into O1 gives the island's transfer, far above the ramp's own output resistance
 EDGE_S = 0.2e-9
 GATE_S = 0.5e-9  # break-before-make step of the B switches
-ZCD_FIGURES = ["td_ns", "delta_mv", "noise_decision_uv", "noise_band_mhz"]
+ZCD_FIGURES = ["td_ns", "delta_mv", "noise_band_mhz"]
+TERM_FIGURES = {"kT/Cs": "kt_c", "detector white": "detector", "detector 1/f": "detector_flicker", "sensor": "sensor",
+                "ramp source": "ramp", "threshold": "threshold", "VCM": "vcm", "VREF": "vref"}
 TOP_PORTS = {"vdd", "vss", "ibias", "vcm", "vref", "rs_a", "rs_b"}
 KIT = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor2_2"]
 
@@ -78,6 +84,52 @@ def sampling_capacitors(netlist):
 
 def block_line(instances, name):
     return " ".join(instances[name]).replace(" vss ", " 0 ")
+
+
+def port_net(netlist, instances, instance, cell, port):
+    """Top-level net on a port of one instance, by the port's name in the cell's own .subckt line."""
+    ports = [word.lower() for word in subcircuit_lines(netlist, cell)[0].split()[2:]]
+    if port not in ports:
+        raise modbench.BenchError(f"{cell} has no port {port}")
+    words = instances[instance]
+    if len(words) != len(ports) + 2:
+        raise modbench.BenchError(f"{instance} does not wire every port of {cell}")
+    return words[1 + ports.index(port)]
+
+
+def threshold_net(netlist, instances):
+    """Net on the first detector's threshold input; it must come from the bias block."""
+    net = port_net(netlist, instances, "xzcd1", "obelus_zcd", "ref")
+    if net not in instances["xbias"][1:-1]:
+        raise modbench.BenchError(f"the first detector's threshold {net} is not a port of the bias block")
+    return net
+
+
+def controller_outputs(netlist):
+    """Ports of obelus_phases driven inside it by a kit cell, whose output is the last pin before its name."""
+    lines = subcircuit_lines(netlist, "obelus_phases")
+    ports = {word.lower() for word in lines[0].split(";")[0].split()[2:]}
+    driven = set()
+    for line in lines[1:]:
+        words = line.split(";")[0].split()
+        if len(words) > 2 and words[0][0] in "xX" and words[-1].lower().startswith("sky130_fd_sc_"):
+            driven.add(words[-2].lower())
+    return ports & driven
+
+
+def detector_chop_hz(netlist, instances):
+    """Chop frequency of the first detector: fs/8 when its CHOP port is wired to an output of the slot
+    controller, None when it has no such port or the port is held or driven from elsewhere."""
+    zcd_ports = [word.lower() for word in subcircuit_lines(netlist, "obelus_zcd")[0].split(";")[0].split()[2:]]
+    if "chop" not in zcd_ports:
+        return None
+    net = port_net(netlist, instances, "xzcd1", "obelus_zcd", "chop")
+    controller_ports = [word.lower() for word in subcircuit_lines(netlist, "obelus_phases")[0].split(";")[0].split()[2:]]
+    words = instances["xph"]
+    if len(words) != len(controller_ports) + 2:
+        raise modbench.BenchError("xph does not wire every port of obelus_phases")
+    wired = {port for port, word in zip(controller_ports, words[1:-1]) if word == net}
+    return modbench.FS_HZ / noise.CHOP_DIVIDER if wired & controller_outputs(netlist) else None
 
 
 def deck_head(env, title):
@@ -247,10 +299,10 @@ def ramp_noise_deck(env, instances):
         "",
         ".control",
         "set num_threads=1",
-        f"noise v(o1) vo1 dec 20 1 {NOISE_TOP_HZ:g}",
+        f"noise v(o1) vo1 {noise_sweep()}",
         "setplot noise1",
         "wrdata ramp_noise.txt onoise_spectrum",
-        f"noise v(o1,vref) vo1 dec 20 1 {NOISE_TOP_HZ:g}",
+        f"noise v(o1,vref) vo1 {noise_sweep()}",
         "setplot noise3",
         "wrdata ratio_noise.txt onoise_spectrum",
         ".endc",
@@ -259,51 +311,144 @@ def ramp_noise_deck(env, instances):
     return "\n".join(lines) + "\n"
 
 
-def spectrum(path):
+def noise_sweep():
+    return f"dec {NOISE_POINTS_PER_DECADE} 1 {NOISE_TOP_HZ:g}"
+
+
+def columns(path, count, scale=1.0):
+    """Frequency and `count` value columns of a wrdata file (one frequency column before each value)."""
     try:
         raw = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise modbench.BenchError(f"no noise spectrum in {path}: {error}") from error
-    if raw.shape[0] < 10 or not np.all(np.isfinite(raw)):
-        raise modbench.BenchError(f"the noise spectrum in {path} is short or not finite")
-    return raw[:, 0], raw[:, 1] / SENSE_OHM
+    if raw.shape[0] < 10 or raw.shape[1] != 2 * count or not np.all(np.isfinite(raw)):
+        raise modbench.BenchError(f"the noise spectrum in {path} is short, not finite or lacks a column")
+    if any(not np.array_equal(raw[:, 0], raw[:, 2 * k]) for k in range(count)):
+        raise modbench.BenchError(f"the columns of {path} have different frequencies")
+    return raw[:, 0], [raw[:, 2 * k + 1] * scale for k in range(count)]
+
+
+def spectrum(path, scale=1.0):
+    frequency, (density,) = columns(path, 1, scale)
+    return frequency, density
 
 
 def ramp_noise(env, instances):
     """Spectra of the ramp current and of I - 4 kI, in A/rtHz."""
     folder = env["dir"] / "ramp_noise"
     modbench.run(ramp_noise_deck(env, instances), folder, "ramp_noise")
-    frequency, ramp = spectrum(folder / "ramp_noise.txt")
-    ratio_frequency, ratio = spectrum(folder / "ratio_noise.txt")
+    frequency, ramp = spectrum(folder / "ramp_noise.txt", 1.0 / SENSE_OHM)
+    ratio_frequency, ratio = spectrum(folder / "ratio_noise.txt", 1.0 / SENSE_OHM)
     if not np.array_equal(frequency, ratio_frequency):
         raise modbench.BenchError("the two noise spectra have different frequencies")
-    return frequency, ramp, ratio
+    return {"frequency": frequency, "ramp": ramp, "ratio": ratio}
 
 
-def band_rms(frequency, density, low, high):
-    inside = (frequency >= low) & (frequency <= high)
-    if np.count_nonzero(inside) < 2:
-        raise modbench.BenchError(f"the noise spectrum does not cover {low:g} to {high:g} Hz")
-    f, s = frequency[inside], density[inside] ** 2
-    return float(math.sqrt(np.sum(0.5 * (s[1:] + s[:-1]) * np.diff(f))))
+def held_detector(instances):
+    """The first detector as wired in the top, enabled with its latch cleared and any chopper held."""
+    statics = []
+    for net in instances["xzcd1"][1:-1]:
+        if net in instances["xph"][1:-1] and net not in TOP_PORTS | {"stop1"}:
+            if net.startswith("en"):
+                level = "{vdd}"
+            elif net.startswith("arm"):
+                level = "0"
+            elif "chop" in net:
+                level = "{vdd}" if net.endswith("_b") else "0"
+            else:
+                raise modbench.BenchError(f"the held first detector has no level for {net}")
+            statics.append(f"V{net.upper()} {net} 0 {level}")
+    return [block_line(instances, "xzcd1"), *statics]
 
 
-def reference_corner_hz(ref):
-    """Corner of the loaded Rref and its 0.1 uF."""
-    return 1.0 / (2 * math.pi * ref["vr"] / ref["ki"] * modbench.CREF_F)
+def island_deck(env, instances, threshold, rs_values):
+    """.noise of the first integrator and its detector held at the crossing, one run for each sensor value.
+
+    X is released and B sits at VCM. Z1 and O1 are held at their levels by inductors, which are open in every
+    noise run, so the island floats as it does in the transfer. The sensor and ramp noise are read across Rs
+    (X - Z1): the part common to X and Z1 only moves the crossing in time, while X - Z1 at the crossing sets
+    the charge left on Cs. RTEST puts a known noise current 4kT/RTEST into O1, which gives the island's
+    transfer for the ramp current. ITEST moves VCM for its transfer to the detector input."""
+    lines, _ = deck_head(env, "* OBELUS-RATIO first integrator held at its crossing")
+    lines += [
+        *int1_held(instances, ramp_on=True, levels={"xcm": "0"}),
+        "CRA rs_a 0 0.2p",
+        "CRB rs_b 0 0.2p",
+        f"RREF vcm vref_r {modbench.RREF_OHM}",
+        "VMREF vref_r vref 0",
+        f"CREF vcm vref {modbench.CREF_F}",
+        *held_detector(instances),
+        "",
+        "* DC LEVELS OF THE FLOATING NODES",
+        f"EZ z_level 0 {threshold} 0 1",
+        f"LZ z_level rs_b {HOLD_HENRY:g}",
+        f"VO1 o1_offset 0 {RAMP_O1_ABOVE_VCM}",
+        "EO1 o1_level o1_offset vcm 0 1",
+        f"LO1 o1_level o1 {HOLD_HENRY:g}",
+        f"RTEST o1_level o1 {TEST_OHM:g}",
+        "ITEST 0 vcm dc 0 ac 1",
+        "",
+        ".control",
+        "set num_threads=1",
+    ]
+    plot = 1
+    for index, rs in enumerate(rs_values):
+        lines += [f"alter rs = {rs:g}",
+                  f"noise v(rs_a,rs_b) itest {noise_sweep()} 1",
+                  f"setplot noise{plot}",
+                  f"wrdata island_{index}.txt onoise_rs onoise_rtest"]
+        plot += 2
+    for name, output in (("threshold", f"v({threshold},vcm)"), ("vcm", "v(vcm)"), ("vref", "v(vcm,vref)")):
+        lines += [f"noise {output} itest {noise_sweep()}", f"setplot noise{plot}",
+                  f"wrdata {name}_noise.txt onoise_spectrum"]
+        plot += 2
+    lines += [
+        f"ac {noise_sweep()}",
+        f"let vcm_transfer = mag((v(rs_b) - v({threshold}))/v(vcm))",
+        "wrdata vcm_transfer.txt vcm_transfer",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
 
 
-def ramp_terms(frequency, ramp_density, ratio_density, gain, rs, ref, band):
-    """Ramp-source noise at Z: per decision at each sensor value, and the slow in-band term at the largest.
+def island(env, instances, threshold, rs_values):
+    """Spectra at the detector input from the held first integrator, for noise.noise_terms.
 
-    The ramp current noise reaches Z as G*Rs times the current. Below the corner of Rref and its 0.1 uF,
-    VREF follows kI, so only the noise of I - 4 kI counts there."""
-    rs = np.asarray(rs, dtype=float)
-    corner_hz = reference_corner_hz(ref)
-    slow = gain * rs.max() * modulator.combined(
-        band_rms(frequency, ratio_density, frequency[0], corner_hz),
-        band_rms(frequency, ramp_density, corner_hz, OUTPUT_BAND_HZ))
-    return gain * rs * band_rms(frequency, ramp_density, OUTPUT_BAND_HZ, band), slow
+    The sensor's own contribution is read directly. The ramp transfer (Ohm) is RTEST's contribution over its
+    noise current, at the deck's temperature."""
+    folder = env["dir"] / "island"
+    modbench.run(island_deck(env, instances, threshold, rs_values), folder, "island")
+    test_current = math.sqrt(4.0 * modulator.BOLTZMANN * (env["temp"] + 273.15) / TEST_OHM)
+    found = {"sensor": [], "ramp_transfer": []}
+    frequency = None
+    for index in range(len(rs_values)):
+        f, (sensor, test) = columns(folder / f"island_{index}.txt", 2)
+        if frequency is not None and not np.array_equal(f, frequency):
+            raise modbench.BenchError("the island runs have different frequencies")
+        frequency = f
+        found["sensor"].append(sensor)
+        found["ramp_transfer"].append(test / test_current)
+    for name in ("threshold", "vcm", "vref"):
+        f, found[name] = spectrum(folder / f"{name}_noise.txt")
+        if not np.array_equal(f, frequency):
+            raise modbench.BenchError(f"the {name} spectrum is not on the island's frequencies")
+    # ac and noise step their frequencies differently, apart by up to 0.3 % at the top
+    f, transfer = spectrum(folder / "vcm_transfer.txt")
+    if f.shape != frequency.shape or not np.allclose(f, frequency, rtol=5e-3):
+        raise modbench.BenchError("the VCM transfer is not on the island's frequencies")
+    found["vcm_transfer"] = np.interp(np.log(frequency), np.log(f), transfer)
+    found["frequency"] = frequency
+    found["vcm_interval"] = VCM_INTERVAL_S
+    return found
+
+
+def at_point(island_spectra, index):
+    """The island's spectra with the sensor's and the ramp's taken at one sensor value."""
+    picked = dict(island_spectra)
+    picked["sensor"] = island_spectra["sensor"][index]
+    picked["ramp_transfer"] = island_spectra["ramp_transfer"][index]
+    return picked
 
 
 def transfer_deck(env, instances, rs, vr, vcm, vf_start, bits=(1, 0), probes=()):
@@ -367,6 +512,15 @@ def zcd_deck(env):
     return bench_deck(env, "zcd")
 
 
+def zcd_spectrum_deck(env):
+    """The detector bench as it is, with its input noise spectrum written out after its own control block."""
+    lines = zcd_deck(env).rstrip().splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise modbench.BenchError("the detector bench does not end with .end")
+    return "\n".join(lines[:-1] + [".control", "setplot noise1", "wrdata zcd_noise.txt inoise_spectrum", ".endc",
+                                   ".end"]) + "\n"
+
+
 # RUNS
 
 def figures(log, names, optional=()):
@@ -378,6 +532,15 @@ def figures(log, names, optional=()):
                 continue
             raise modbench.BenchError(f"{name} is missing from the bench's log")
         found[name] = float(match.group(1))
+    return found
+
+
+def detector(env):
+    """Delay, overshoot and noise band of the detector bench, with its input noise spectrum."""
+    folder = env["dir"] / "zcd"
+    log = modbench.run(zcd_spectrum_deck(env), folder, "zcd")
+    found = figures(log, ZCD_FIGURES, optional=["offset_net_mv"])
+    found["spectrum"] = spectrum(folder / "zcd_noise.txt")
     return found
 
 
@@ -417,15 +580,20 @@ def transfer(env, instances, rs, ref):
 def main():
     env = modbench.corner()
     instances = top_instances()
+    netlist = modbench.unique_subcircuits(env["netlist"].read_text())
+    threshold = threshold_net(netlist, instances)
+    chop_hz = detector_chop_hz(netlist, instances)
     ref = reference(env, instances)
 
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        zcd_future = pool.submit(modbench.run, zcd_deck(env), env["dir"] / "zcd", "zcd")
-        noise_future = pool.submit(ramp_noise, env, instances)
+        zcd_future = pool.submit(detector, env)
+        ramp_future = pool.submit(ramp_noise, env, instances)
+        island_future = pool.submit(island, env, instances, threshold, RS_POINTS)
         futures = [pool.submit(transfer, env, instances, rs, ref) for rs in RS_POINTS]
         steps = [future.result() for future in futures]
-        detector = figures(zcd_future.result(), ZCD_FIGURES, optional=["offset_net_mv"])
-        frequency, ramp_density, ratio_density = noise_future.result()
+        zcd = zcd_future.result()
+        ramp = ramp_future.result()
+        island_spectra = island_future.result()
 
     # TRANSFERS
     rs = np.array(RS_POINTS)
@@ -436,40 +604,43 @@ def main():
     vr = float(ref["vr"] * reference_gain.mean())
     curvature, slope, offset = np.polyfit(rs, u, 2)
     fit_residual = u - np.polyval([curvature, slope, offset], rs)
-    for point, value, gain in zip(rs, u, reference_gain):
-        print(f"u at {point:g} Ohm: {value * 1e3:.4f} mV, reference gain {gain:.5f}", file=sys.stderr)
+    gain = slope / modbench.RAMP_A
+    for point, value, step_gain in zip(rs, u, reference_gain):
+        print(f"u at {point:g} Ohm: {value * 1e3:.4f} mV, reference gain {step_gain:.5f}", file=sys.stderr)
     print(f"cs_pf = {ref['cs'] * 1e12:.4f}")
     print(f"ki_ua = {ref['ki'] * 1e6:.4f}")
     print(f"vr_mv = {ref['vr'] * 1e3:.3f}")
     print(f"reference_gain = {reference_gain.mean():.5f}")
-    print(f"g = {slope / modbench.RAMP_A:.5f}")
+    print(f"g = {gain:.5f}")
     print(f"offset_mv = {offset * 1e3:.3f}")
     print(f"curvature_uv_per_kohm2 = {curvature * 1e12:.3f}")
     print(f"fit_residual_uv = {np.max(np.abs(fit_residual)) * 1e6:.3f}")
     print(f"range_mv = {(u[-1] - u[0]) * 1e3:.3f}")
 
-    # NOISE AT Z, PER DECISION
-    temp = env["temp"]
-    band = detector["noise_band_mhz"] * 1e6
-    kt_c = modulator.kt_c_rms(temp, ref["cs"])
-    detector_rms = detector["noise_decision_uv"] * 1e-6
-    sensor = np.array([modulator.thermal_rms(temp, value, band) for value in rs])
-    gain = slope / modbench.RAMP_A
-    ramp, ramp_slow = ramp_terms(frequency, ramp_density, ratio_density, gain, rs, ref, band)
-    decision = np.array([modulator.combined(kt_c, detector_rms, *terms) for terms in zip(sensor, ramp)])
-    slow = ramp_slow
-    print(f"kt_c_uv = {kt_c * 1e6:.3f}")
-    print(f"detector_uv = {detector_rms * 1e6:.3f}")
-    print(f"sensor_uv = {sensor[-1] * 1e6:.3f}")
-    print(f"ramp_uv = {ramp[-1] * 1e6:.3f}")
-    print(f"ramp_slow_uv = {ramp_slow * 1e6:.3f}")
-    print(f"decision_uv = {decision[-1] * 1e6:.3f}")
-    print(f"output_uv = {modulator.output_rms(decision[-1], slow) * 1e6:.3f}")
-    print("slow in-band terms of the detector (1/f residual) and of VCM are not simulated here and count as zero",
-          file=sys.stderr)
+    # NOISE AT Z
+    band = zcd["noise_band_mhz"] * 1e6
+    white, flicker = noise.white_and_flicker(*zcd["spectrum"], band)
+    detector_noise = {"band": band, "white": white, "flicker": flicker, "chop_hz": chop_hz}
+    loaded = {"vr": vr, "ki": ref["ki"], "cs": ref["cs"]}
+    by_point = [noise.noise_terms({"rs": point, "gain": gain, "temp": env["temp"], "u": value}, loaded,
+                                  detector_noise, ramp, at_point(island_spectra, index))
+                for index, (point, value) in enumerate(zip(rs, u))]
+    decision = np.array([modulator.combined(*[part for part, _ in terms.values()]) for terms in by_point])
+    rows = noise.noise_rows(noise.worst_terms(by_point))
+    slow = rows["total"]["slow"]
+    chopped = "chopped at fs/8" if chop_hz else "unchopped"
+    print(f"detector 1/f taken as {chopped}; each term at the sensor value where it is largest", file=sys.stderr)
+    for name, row in rows.items():
+        key = f"{TERM_FIGURES[name]}_" if name in TERM_FIGURES else ""
+        print(f"{key or 'decision_'}uv = {row['decision'] * 1e6:.3f}")
+        print(f"{key}slow_uv = {row['slow'] * 1e6:.4f}")
+        print(f"{key}output_uv = {row['output'] * 1e6:.4f}")
+    print(f"detector_white_nv = {white * 1e9:.4f}")
+    print(f"detector_flicker_1k_nv = {math.sqrt(flicker / 1e3) * 1e9:.4f}")
+    print(f"detector_chop_khz = {(chop_hz or 0.0) / 1e3:.3f}")
     for name in ("td_ns", "delta_mv", "offset_net_mv"):
-        if name in detector:
-            print(f"zcd_{name} = {detector[name]:.4f}")
+        if name in zcd:
+            print(f"zcd_{name} = {zcd[name]:.4f}")
 
     # RESOLUTION, LINEARITY AND GAIN
     span_at_z = float(u[-1] - u[0])
@@ -481,7 +652,7 @@ def main():
         print(f"loop at {point:g} Ohm: reading {reading:.6f}, {bits:.3f} bits", file=sys.stderr)
     print(f"resolution_estimate_bits = {estimate:.3f}")
     print(f"Resolution below is an estimate from .noise and kT/C: the loop and sinc3 run with the block noise "
-          f"injected per decision (seed {seed_name}).")
+          f"injected per decision and the slow terms added to each output word (seed {seed_name}).")
     print(f"resolution_bits = {simulated['resolution_bits']:.3f}")
     print(f"inl_pct = {modulator.straight_line_deviation_pct(rs, readings):.4f}")
     print(f"gain_error_pct = {modulator.gain_error_pct(rs, readings, K_RATIO, modbench.RREF_OHM):.3f}")

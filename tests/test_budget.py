@@ -12,50 +12,6 @@ import sim
 
 # NOISE
 
-def test_white_and_flicker_are_recovered_from_their_sum():
-    frequency = np.logspace(3, 8, 101)
-    density = np.sqrt((17e-9) ** 2 + (150e-9) ** 2 * 1e3 / frequency)
-    white, flicker = budget.white_and_flicker(frequency, density, 80e6)
-    assert white == pytest.approx(17e-9, rel=1e-3)
-    assert math.sqrt(flicker / 1e3) == pytest.approx(150e-9, rel=1e-3)
-
-
-def test_white_and_flicker_scale_with_the_density():
-    frequency = np.logspace(3, 8, 101)
-    density = np.sqrt((17e-9) ** 2 + (150e-9) ** 2 * 1e3 / frequency)
-    white, flicker = budget.white_and_flicker(frequency, 2 * density, 80e6)
-    assert white == pytest.approx(34e-9, rel=1e-3)
-    assert flicker == pytest.approx(4 * (150e-9) ** 2 * 1e3, rel=1e-3)
-
-
-@pytest.mark.parametrize("garble", ["nan", "rising", "short"])
-def test_a_spectrum_that_is_no_floor_with_a_flicker_rise_fails(garble):
-    frequency = np.logspace(3, 8, 101)
-    density = np.sqrt((17e-9) ** 2 + (150e-9) ** 2 * 1e3 / frequency)
-    if garble == "nan":
-        density[40] = np.nan
-    elif garble == "rising":
-        density = 1e-9 * np.sqrt(frequency / 1e3)
-    else:
-        frequency, density = frequency[:5], density[:5]
-    with pytest.raises(modbench.BenchError):
-        budget.white_and_flicker(frequency, density, 80e6)
-
-
-def test_flicker_rms_known_answer():
-    assert budget.flicker_rms(1e-12, 1.0, math.e ** 4) == pytest.approx(2e-6)
-    with pytest.raises(ValueError):
-        budget.flicker_rms(1e-12, 4e3, 1.0)
-
-
-def test_noise_rows_shape_the_decision_term_and_pass_the_slow_one():
-    rows = budget.noise_rows({"white": (100e-6, 0.0), "slow": (0.0, 3e-6)})
-    gain = modulator.output_rms(1.0)
-    assert rows["white"]["output"] == pytest.approx(100e-6 * gain)
-    assert rows["slow"]["output"] == pytest.approx(3e-6)
-    assert rows["total"]["output"] == pytest.approx(math.hypot(100e-6 * gain, 3e-6))
-
-
 def test_bits_alone_known_answer():
     span = 69.6e-3
     assert budget.bits_alone(span, span / (2 ** 12 * math.sqrt(12))) == pytest.approx(12.0)
@@ -239,7 +195,9 @@ def full_figures():
     figures = dict(FIGURES)
     for name in budget.NOISE_TERMS + ["total"]:
         figures[budget.figure_key("noise", name, "decision_uv")] = 10.0
+        figures[budget.figure_key("noise", name, "slow_uv")] = 0.5
         figures[budget.figure_key("noise", name, "output_uv")] = 1.0
+    figures["detector_chop_khz"] = 0.0
     for name in budget.NONLINEARITY_TERMS:
         figures[budget.figure_key("nl", name, "uv")] = 2.0
     figures.update({"check_sigma_uv": 160.0, "check_expected_uv": 150.0})
@@ -253,15 +211,23 @@ def test_the_table_holds_every_term():
     assert "agree within 20 %" in text
 
 
+@pytest.mark.parametrize("chop_khz, words", [(0.0, "1/f unchopped"), (128.0, "1/f chopped at 128 kHz")])
+def test_the_table_says_whether_the_detector_is_chopped(chop_khz, words):
+    figures = {**full_figures(), "detector_chop_khz": chop_khz}
+    assert words in budget.table("tt", figures, full_figures())
+
+
 def test_a_check_outside_20_percent_says_which_figure_the_table_keeps():
     figures = {**full_figures(), "check_sigma_uv": 200.0}
     assert "keeps the .noise figure" in budget.table("tt", figures, full_figures())
 
 
-def test_a_table_with_a_missing_term_fails():
+@pytest.mark.parametrize("name, unit", [("VCM", "output_uv"), ("threshold", "slow_uv"), ("detector 1/f", "decision_uv")])
+def test_a_table_with_a_missing_term_fails(name, unit):
     figures = full_figures()
-    del figures[budget.figure_key("noise", "VCM", "output_uv")]
-    with pytest.raises(KeyError, match="noise_vcm_output_uv"):
+    key = budget.figure_key("noise", name, unit)
+    del figures[key]
+    with pytest.raises(KeyError, match=key):
         budget.table("tt", figures, full_figures())
 
 
@@ -322,25 +288,6 @@ def test_a_ramp_without_a_firing_fails():
     out[time > 500e-9] = 0.0
     with pytest.raises(modbench.BenchError, match="ramp 1"):
         budget.firing_spread(time, out, 1.8, ramp, 2)
-
-
-NETLIST = """
-.subckt obelus_zcd VDD VSS IN REF EN ARM NBIAS NCASC OUT
-.ends
-"""
-
-
-def test_threshold_net_comes_from_the_detector_port_and_the_bias_block():
-    instances = {"xzcd1": ["xzcd1", "vdd", "vss", "rs_b", "vth", "en1", "arm1", "nbias", "ncasc", "stop1",
-                           "obelus_zcd"],
-                 "xbias": ["xbias", "vdd", "vss", "vcm", "vth", "obelus_bias"]}
-    assert budget.threshold_net(NETLIST, instances) == "vth"
-    instances["xbias"] = ["xbias", "vdd", "vss", "vcm", "obelus_bias"]
-    with pytest.raises(modbench.BenchError, match="vth"):
-        budget.threshold_net(NETLIST, instances)
-    instances["xzcd1"] = instances["xzcd1"][:-2] + ["obelus_zcd"]
-    with pytest.raises(modbench.BenchError):
-        budget.threshold_net(NETLIST, instances)
 
 
 # MAKE TARGET

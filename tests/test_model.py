@@ -1,4 +1,5 @@
 import math
+import types
 
 import numpy as np
 import pytest
@@ -114,40 +115,21 @@ def test_an_unknown_control_net_fails_with_its_name():
         model.drives(instances_with("trim_code"))
 
 
-# FIGURES AND NOISE BANDS
+# FIGURES
 
 LOG = "td_ns = 6.3558\ndelta_mv = 21.48\nnoise_decision_uv = 38.2\nnoise_band_mhz = 10\n"
 
 
 def test_detector_figures_are_read_by_name():
     found = model.figures(LOG, model.ZCD_FIGURES, optional=["offset_net_mv"])
-    assert found == {"td_ns": 6.3558, "delta_mv": 21.48, "noise_decision_uv": 38.2, "noise_band_mhz": 10.0}
+    assert found == {"td_ns": 6.3558, "delta_mv": 21.48, "noise_band_mhz": 10.0}
 
 
 def test_a_missing_or_garbled_figure_fails_with_its_name():
-    with pytest.raises(modbench.BenchError, match="noise_decision_uv"):
-        model.figures(LOG.replace("noise_decision_uv = 38.2", ""), model.ZCD_FIGURES)
+    with pytest.raises(modbench.BenchError, match="delta_mv"):
+        model.figures(LOG.replace("delta_mv = 21.48", ""), model.ZCD_FIGURES)
     with pytest.raises(modbench.BenchError, match="noise_band_mhz"):
         model.figures(LOG.replace("= 10", "= nan"), model.ZCD_FIGURES)
-
-
-def test_band_rms_of_a_white_density():
-    frequency = np.logspace(0, 8, 801)
-    density = np.full_like(frequency, 3e-12)
-    assert model.band_rms(frequency, density, 4e3, 10e6) == pytest.approx(3e-12 * math.sqrt(10e6 - 4e3), rel=1e-3)
-
-
-def test_band_rms_of_a_flicker_density():
-    frequency = np.logspace(0, 6, 6001)
-    density = 1e-9 / np.sqrt(frequency)
-    expected = 1e-9 * math.sqrt(math.log(4e3))
-    assert model.band_rms(frequency, density, 1.0, 4e3) == pytest.approx(expected, rel=1e-3)
-
-
-def test_a_band_outside_the_spectrum_fails():
-    frequency = np.logspace(0, 3, 31)
-    with pytest.raises(modbench.BenchError):
-        model.band_rms(frequency, np.ones_like(frequency), 1e4, 1e5)
 
 
 def test_a_window_that_runs_to_the_end_stays_high():
@@ -159,3 +141,155 @@ def test_a_window_that_runs_to_the_end_stays_high():
 def test_x_is_held_at_vcm_while_the_last_state_is_read():
     windows, stop = model.control_windows((1, 0))
     assert at(model.merged(windows["xcm"]), 16.9 * SLOT)
+
+
+# THRESHOLD AND CHOPPER WIRING
+
+PORTS = """
+.subckt obelus_zcd VDD VSS IN REF EN ARM NBIAS NCASC OUT
+.ends
+"""
+
+
+def test_threshold_net_comes_from_the_detector_port_and_the_bias_block():
+    instances = {"xzcd1": ["xzcd1", "vdd", "vss", "rs_b", "vth", "en1", "arm1", "nbias", "ncasc", "stop1",
+                           "obelus_zcd"],
+                 "xbias": ["xbias", "vdd", "vss", "vcm", "vth", "obelus_bias"]}
+    assert model.threshold_net(PORTS, instances) == "vth"
+    instances["xbias"] = ["xbias", "vdd", "vss", "vcm", "obelus_bias"]
+    with pytest.raises(modbench.BenchError, match="vth"):
+        model.threshold_net(PORTS, instances)
+    instances["xzcd1"] = instances["xzcd1"][:-2] + ["obelus_zcd"]
+    with pytest.raises(modbench.BenchError):
+        model.threshold_net(PORTS, instances)
+
+
+CHOPPED = """
+.subckt obelus_zcd VDD VSS IN REF EN ARM CHOP CHOP_B NBIAS NCASC OUT
+.ends
+.subckt obelus_phases VDD VSS MCLK RSTN Q STOP1 EN1 CHOP1 CHOP1_B
+Xen stop1 VSS VSS VDD VDD EN1 sky130_fd_sc_hd__inv_1
+Xchop count3_n chop_next RSTN VSS VSS VDD VDD CHOP1 sky130_fd_sc_hd__dfrtp_1 ; flop
+Xchop_b CHOP1 VSS VSS VDD VDD
++ CHOP1_B sky130_fd_sc_hd__inv_2
+.ends
+"""
+
+
+def chop_instances(chop_net):
+    return {
+        "xzcd1": ["xzcd1", "vdd", "vss", "rs_b", "vth", "en1", "arm1", chop_net, "chop1_b", "nbias", "ncasc", "stop1",
+                  "obelus_zcd"],
+        "xph": ["xph", "vdd", "vss", "mclk", "rstn", "q", "stop1", "en1", "chop1", "chop1_b", "obelus_phases"],
+    }
+
+
+def test_controller_outputs_are_the_ports_its_kit_cells_drive():
+    assert model.controller_outputs(CHOPPED) == {"en1", "chop1", "chop1_b"}
+
+
+def test_a_detector_chopped_by_the_controller_runs_at_an_eighth_of_the_clock():
+    assert model.detector_chop_hz(CHOPPED, chop_instances("chop1")) == pytest.approx(128e3)
+
+
+@pytest.mark.parametrize("chop_net", ["vss", "chop_static", "q"])
+def test_a_chopper_held_static_or_on_a_controller_input_counts_as_unchopped(chop_net):
+    assert model.detector_chop_hz(CHOPPED, chop_instances(chop_net)) is None
+
+
+def test_a_detector_without_a_chop_port_is_unchopped_and_a_short_controller_line_fails():
+    instances = chop_instances("chop1")
+    assert model.detector_chop_hz(PORTS + CHOPPED.split(".ends", 1)[1], {
+        "xzcd1": ["xzcd1", "vdd", "vss", "rs_b", "vth", "en1", "arm1", "nbias", "ncasc", "stop1", "obelus_zcd"],
+        "xph": instances["xph"]}) is None
+    instances["xph"] = instances["xph"][:-2] + ["obelus_phases"]
+    with pytest.raises(modbench.BenchError, match="xph"):
+        model.detector_chop_hz(CHOPPED, instances)
+
+
+def test_the_held_detector_is_enabled_with_its_latch_cleared_and_its_chopper_in_one_state():
+    instances = chop_instances("chop1")
+    instances["xph"] = instances["xph"][:-1] + ["arm1", "obelus_phases"]
+    lines = model.held_detector(instances)
+    assert lines[0].startswith("xzcd1 vdd 0 rs_b vth")
+    assert set(lines[1:]) == {"VEN1 en1 0 {vdd}", "VARM1 arm1 0 0", "VCHOP1 chop1 0 0", "VCHOP1_B chop1_b 0 {vdd}"}
+    instances["xzcd1"][5] = "trim1"
+    instances["xph"][-2] = "trim1"
+    with pytest.raises(modbench.BenchError, match="trim1"):
+        model.held_detector(instances)
+
+
+# ISLAND SPECTRA
+
+def write_columns(path, frequency, *values):
+    np.savetxt(path, np.column_stack([column for value in values for column in (frequency, value)]))
+
+
+def fake_island(tmp_path, monkeypatch, rs_values, garble=None):
+    frequency = np.logspace(0, 8.3, 40)
+    test_current = math.sqrt(4 * 1.380649e-23 * (125 + 273.15) / model.TEST_OHM)
+
+    def run(text, folder, name):
+        assert text.count("alter rs = ") == len(rs_values)
+        assert text.count("noise v(rs_a,rs_b) itest") == len(rs_values)
+        folder.mkdir(parents=True, exist_ok=True)
+        for index, rs in enumerate(rs_values):
+            write_columns(folder / f"island_{index}.txt", frequency, np.full(40, 1e-9 * index),
+                          np.full(40, 0.9 * rs * test_current))
+        for name in ("threshold", "vcm", "vref"):
+            write_columns(folder / f"{name}_noise.txt", frequency, np.full(40, 2e-9))
+        write_columns(folder / "vcm_transfer.txt", frequency * (1 + 1e-3), np.full(40, 0.1))
+        if garble == "missing":
+            (folder / "vref_noise.txt").unlink()
+        elif garble == "nan":
+            write_columns(folder / "island_0.txt", frequency, np.full(40, np.nan), np.ones(40))
+        elif garble == "shifted":
+            write_columns(folder / "threshold_noise.txt", frequency * 1.5, np.full(40, 2e-9))
+        return ""
+
+    monkeypatch.setattr(model.modbench, "run", run)
+    monkeypatch.setattr(model, "island_deck", lambda env, instances, threshold, values: "".join(
+        f"alter rs = {rs:g}\nnoise v(rs_a,rs_b) itest\n" for rs in values))
+    env = {"dir": tmp_path, "temp": 125.0}
+    return model.island(env, {}, "vth", rs_values)
+
+
+def test_island_spectra_give_the_ramp_transfer_in_ohm(tmp_path, monkeypatch):
+    found = fake_island(tmp_path, monkeypatch, [500.0, 4500.0])
+    assert found["ramp_transfer"][0] == pytest.approx(np.full(40, 450.0))
+    assert found["ramp_transfer"][1] == pytest.approx(np.full(40, 4050.0))
+    assert found["sensor"][1] == pytest.approx(np.full(40, 1e-9))
+    assert found["vcm_transfer"] == pytest.approx(np.full(40, 0.1))
+    picked = model.at_point(found, 1)
+    assert picked["sensor"] is found["sensor"][1] and picked["ramp_transfer"] is found["ramp_transfer"][1]
+    assert picked["vcm_interval"] == pytest.approx(4 * SLOT)
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "shifted"])
+def test_a_missing_or_garbled_island_spectrum_fails(tmp_path, monkeypatch, garble):
+    with pytest.raises(modbench.BenchError):
+        fake_island(tmp_path, monkeypatch, [500.0, 4500.0], garble)
+
+
+def test_columns_need_every_value_column(tmp_path):
+    frequency = np.logspace(0, 3, 20)
+    write_columns(tmp_path / "one.txt", frequency, np.ones(20))
+    with pytest.raises(modbench.BenchError):
+        model.columns(tmp_path / "one.txt", 2)
+
+
+def test_the_island_deck_runs_one_noise_per_sensor_value_and_reads_each_plot():
+    env = {"header": "header.spice", "netlist": types.SimpleNamespace(read_text=lambda: NETLIST)}
+    instances = {
+        "xbias": ["xbias", "vdd", "vss", "ibias", "vcm", "vth", "nbias", "obelus_bias"],
+        "xint1": ["xint1", "vdd", "vss", "nbias", "vcm", "vref", "rs_a", "rs_b", "o1", "xcm", "obelus_int1"],
+        "xzcd1": ["xzcd1", "vdd", "vss", "rs_b", "vth", "en1", "arm1", "stop1", "obelus_zcd"],
+        "xph": ["xph", "vdd", "vss", "en1", "arm1", "stop1", "obelus_phases"],
+    }
+    deck = model.island_deck(env, instances, "vth", [500.0, 4500.0])
+    assert deck.startswith("* OBELUS-RATIO first integrator held at its crossing")
+    assert "alter rs = 500\n" in deck and "alter rs = 4500\n" in deck
+    for plot, name in ((1, "island_0"), (3, "island_1"), (5, "threshold_noise"), (7, "vcm_noise"), (9, "vref_noise")):
+        assert f"setplot noise{plot}\nwrdata {name}.txt" in deck
+    assert "noise v(rs_a,rs_b) itest dec 20 1 2e+08 1" in deck
+    assert "noise v(vth,vcm) itest" in deck
