@@ -86,9 +86,13 @@ def block_line(instances, name):
     return " ".join(instances[name]).replace(" vss ", " 0 ")
 
 
+def cell_ports(netlist, cell):
+    return [word.lower() for word in subcircuit_lines(netlist, cell)[0].split(";")[0].split()[2:]]
+
+
 def port_net(netlist, instances, instance, cell, port):
     """Top-level net on a port of one instance, by the port's name in the cell's own .subckt line."""
-    ports = [word.lower() for word in subcircuit_lines(netlist, cell)[0].split()[2:]]
+    ports = cell_ports(netlist, cell)
     if port not in ports:
         raise modbench.BenchError(f"{cell} has no port {port}")
     words = instances[instance]
@@ -107,24 +111,21 @@ def threshold_net(netlist, instances):
 
 def controller_outputs(netlist):
     """Ports of obelus_phases driven inside it by a kit cell, whose output is the last pin before its name."""
-    lines = subcircuit_lines(netlist, "obelus_phases")
-    ports = {word.lower() for word in lines[0].split(";")[0].split()[2:]}
     driven = set()
-    for line in lines[1:]:
+    for line in subcircuit_lines(netlist, "obelus_phases")[1:]:
         words = line.split(";")[0].split()
         if len(words) > 2 and words[0][0] in "xX" and words[-1].lower().startswith("sky130_fd_sc_"):
             driven.add(words[-2].lower())
-    return ports & driven
+    return set(cell_ports(netlist, "obelus_phases")) & driven
 
 
 def detector_chop_hz(netlist, instances):
     """Chop frequency of the first detector: fs/8 when its CHOP port is wired to an output of the slot
     controller, None when it has no such port or the port is held or driven from elsewhere."""
-    zcd_ports = [word.lower() for word in subcircuit_lines(netlist, "obelus_zcd")[0].split(";")[0].split()[2:]]
-    if "chop" not in zcd_ports:
+    if "chop" not in cell_ports(netlist, "obelus_zcd"):
         return None
     net = port_net(netlist, instances, "xzcd1", "obelus_zcd", "chop")
-    controller_ports = [word.lower() for word in subcircuit_lines(netlist, "obelus_phases")[0].split(";")[0].split()[2:]]
+    controller_ports = cell_ports(netlist, "obelus_phases")
     words = instances["xph"]
     if len(words) != len(controller_ports) + 2:
         raise modbench.BenchError("xph does not wire every port of obelus_phases")

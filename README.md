@@ -69,18 +69,19 @@ Each names its bench and corner, and the whole-modulator benches run at 2.5 kOhm
 | ramp_crossing (transistors) | at least 0 ns | 157.2 ns | 160.3 ns | 151.3 ns | `preset` |
 | trim_drift (transistors) | at most 3 % of range | its own trim condition | 2.36 % | 0.11 % | `trim`, charge-balanced readings |
 | startup (transistors) | at most 20 us | 10.3 us | 12.4 us | 7.6 us | `startup` |
-| resolution (model) | at least 12 bit | 10.67 bit (unmet) | 10.86 bit (unmet) | 10.37 bit (unmet) | `model` |
+| resolution (model) | at least 12 bit | 10.12 bit (unmet) | 10.18 bit (unmet) | 9.92 bit (unmet) | `model` |
 | nonlinearity (model) | at most 0.1 % of range | 0.021 % | 0.036 % | 0.033 % | `model` |
 | gain error, untrimmed (model) | stretch, within 3 % | -1.50 % | 0.12 % | -3.03 % | `model` |
 | gain error over 16 mismatch samples (model) | stretch, within 3 % | -1.87 to -1.17 % | | | `model`, fixed seeds |
 | model_agreement | within 1 % of range | not built | not built | not built | pending |
 
 The resolution is an estimate from .noise and kT/C: the model bench runs five transfers of the first integrator
-with its detector (reltol 1e-5), the detector bench and the kI, Cs and ramp-noise runs at the corner, then the
-loop equations and a sinc3 decimator at OSR 128 with the block noise injected per decision. At tt a decision
-carries 140 uV from the detector, 94 uV from the ramp source, 71 uV from the sensor through the detector's band
-and 29 uV of kT/Cs, against about 60 uV for 12 bits. The ramp source's slow in-band term is 1.5 uV at the
-output.
+with its detector (reltol 1e-5), the detector bench, the kI, Cs and ramp-noise runs and a `.noise` of the first
+integrator held at its crossing at the corner, then the loop equations and a sinc3 decimator at OSR 128 with the
+block noise injected per decision and the slow in-band terms added to each output word. The noise terms are the
+budget's own (`benches/noise.py`). At tt the output carries 12.4 uV of in-band detector 1/f, 9.1 uV of detector
+white noise (139 uV a decision), 6.8 uV from the ramp source, 4.6 uV from the threshold and 4.5 uV from the
+sensor, against 4.8 uV for 12 bits.
 
 The whole-modulator decks whose figure is a mean of the charge (`tran`, `trim` and their VREF pre-run) run at
 reltol 1e-4 with a 1 ns step ceiling, because the default tolerance moved the 2.5 kOhm mean by 0.009 (see
@@ -123,17 +124,18 @@ its loaded value from a 16-cycle pre-run, then drops 16 cycles and averages 64 u
 `make budget` runs the `budget` bench through signoff at tt and at the chosen corner (tt, ss, ff or a full corner
 name), one corner after the other, and prints every term in uV at Z, in % of the range at Z and as the bits that
 it alone would allow (range/(value*sqrt(12)), the rule of the resolution row). The bench takes every number from
-the cells and block benches as they are. A run at ff takes about 2 CPU-minutes for both corners. `signoff run`
+the cells and block benches as they are. A run at ff takes about 3.5 CPU-minutes for both corners. `signoff run`
 does not run the bench, because no row uses its figures.
 
 | term | measured by | reaches Z as |
 |---|---|---|
 | kT/Cs | Cs from an AC run of its own MIM units | per decision |
 | detector white, detector 1/f | `zcd` bench spectrum fitted as W^2 + K/f | W over the bench's band per decision; K/f from 4 kHz to the band per decision and from 1 Hz to 4 kHz at the output |
-| sensor | 4kT*4.5 kOhm over the detector band | per decision |
-| ramp source | the model bench's I and I - 4 kI spectra | as in the model bench |
-| VCM | .noise of the threshold net against VCM, int1 and bias held | per decision above 4 kHz, at the output below |
-| VREF | .noise of VCM - VREF with Rref and 0.1 uF, from their corner up | times u/Vr at 4.5 kOhm |
+| sensor | its own contribution across Rs in a `.noise` of int1 and the detector held at the crossing | per decision, 4 kHz to the detector band |
+| ramp source | the model bench's I and I - 4 kI spectra, and the held deck's transfer from O1 to across Rs | per decision through that transfer; G*Rs at the output |
+| threshold | .noise of the threshold net against VCM in the held deck | per decision above 4 kHz, at the output below |
+| VCM | .noise of VCM and its transfer to the detector input in the held deck | its change from the release of X to the crossing |
+| VREF | .noise of VCM - VREF with Rref and 0.1 uF in the held deck | per decision above 4 kHz; times u/Vr from their corner to 4 kHz |
 | ramp-source output resistance | ramp current swept against O1, O1 at the threshold plus the loop's states | deviation of G*Rs*I from a line |
 | reference charge by bit pair | VREF charge in each cycle of six forced transfers at 2.5 kOhm | Vr moved by the pair weights of the loop's bit stream |
 | junctions on the island | charge of X along a ramp, switch open | charge given up from G*I*Rs above the settled level |
@@ -147,19 +149,23 @@ Figures of this design at ff, 1.98 V, 125 C (`make budget CORNER=ff`, obelus_int
 
 | part | total | largest terms |
 |---|---|---|
-| noise at the output | 20.5 uV (9.90 bit) | detector 1/f 13.8, detector white 11.8, ramp source 6.3, sensor 5.3, VCM 4.2 uV |
+| noise at the output | 20.6 uV (9.90 bit) | detector 1/f 13.8, detector white 11.8, ramp source 6.8, sensor 5.2, threshold 4.2 uV |
 | nonlinearity, sum of magnitudes | 28.4 uV (0.042 % of range) | reference charge by bit pair 22.9 uV |
 | drift from tt, sum of magnitudes | 3.9 mV (5.6 % of range) | threshold offset -2.37 mV (the res corner of its resistor), Cs load on Rref' -0.58 mV, G -0.49 mV, delta -0.32 mV |
 
-The model does not yet count the detector's in-band 1/f as a slow term, nor the threshold and VREF noise, so it
-reads 10.37 bit at ff where this split gives 9.90.
+The model prints the same terms, each at the sensor value where it is largest, and reads 9.92 bit at ff. Its
+ramp and VREF slow terms are 1 to 2 % higher, because it takes G from its own transfers (0.867) where the budget takes
+it from the `gain` bench (0.851).
 
 Some terms are bounds rather than estimates:
 
 - The VREF row counts the noise of kI above the corner of Rref and its 0.1 uF as independent of the ramp
   current. Both come from NBIAS, so they partly cancel near that corner.
-- The detector's 1/f is extrapolated below 1 kHz, where the `zcd` bench's .noise starts, and no chopping is
-  modelled.
+- The detector's 1/f is extrapolated below 1 kHz, where the `zcd` bench's .noise starts. It is taken as chopped
+  at fs/8 only when XZCD1's CHOP port is wired to an output of the slot controller, and the chopped residual
+  (the 1/f at the odd harmonics of 128 kHz folded onto DC) is then the slow term.
+- The sensor and ramp terms are read across Rs without the charge sharing after the stop, which lowers them by
+  a few % at Z.
 - Drift is taken against tt, as the budget of the architecture is written. A trim at 1.8 V and 27 C on the same
   die removes the process part (Cs at its cap corner, most of G), so the `trim` row sees less.
 - Leakage into O1 and the island is taken at its magnitude, and leakage from B as if B sat at VREF for the whole
@@ -185,8 +191,8 @@ Layout notes are in `doc/design_notes.md`.
 ## Pending
 
 `signoff/pending` lists every row that is not met, with its figure and reason, and every part of the
-specification that is not built yet. CI prints it on every run. Not met yet: resolution at every corner (10.4 to
-10.9 bits against 12, with the fast detector the largest term) and model_agreement (not built). Not built yet:
+specification that is not built yet. CI prints it on every run. Not met yet: resolution at every corner (9.9 to
+10.2 bits against 12, with the fast detector the largest term) and model_agreement (not built). Not built yet:
 a low-noise first detector (a first attempt was not adopted), the decimator with its flow, the detector's
 layout, the detector-tail fault and the datasheet. The crossings leave the bias bench's least headroom below
 zero at two corners, and the unit's output resistance at ff is under its target.

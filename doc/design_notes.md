@@ -281,3 +281,101 @@ A large overshoot needs an offset that is quiet in band and follows it within 0.
 take the offset from a charge (a MIM ratio with a reference step sampled while the detector is idle) or
 from a chopped current, or stop the ramp in two steps so that the fine slope, and with it the overshoot, is
 small.
+
+## Noise terms of the model
+
+The model bench and `make budget` now take their noise terms from one function, `noise_terms` in
+`benches/noise.py`, fed by the same three runs at the corner:
+
+- the detector bench's input spectrum, fitted as W^2 + K/f up to its band top 1/(2 t_d),
+- the ramp-source deck, which gives the ramp current and I - 4 kI densities,
+- a new `.noise` deck of the first integrator and its detector held at the crossing (X released, B at VCM, Z1
+  and O1 held at their levels by 1e12 H inductors that are open in every noise run), one run for each of the
+  five sensor values.
+
+Each term is split into a part per decision, which the sinc3 passes with a noise gain of 0.55/128, and a slow
+part below 4 kHz, which it passes whole. The model feeds each sensor value's own decision noise to the loop and
+adds the slow total to each output word. It prints each term at the sensor value where it is largest, as
+NAME_uv (a decision), NAME_slow_uv and NAME_output_uv.
+
+| term | per decision | slow |
+|---|---|---|
+| kT/Cs | kT/Cs of the AC-measured Cs | none |
+| detector white | W over the detector band | none |
+| detector 1/f, unchopped | K/f from 4 kHz to the band | K/f from 1 Hz to 4 kHz |
+| detector 1/f, chopped at fs/8 | K/f from 1 Hz to the band | folded residual below |
+| sensor | across Rs, from its own contribution in the held deck, 4 kHz to the band | none |
+| ramp source | ramp density times the held deck's transfer from O1 to across Rs | G*Rs times the I - 4 kI and ramp densities, as before |
+| threshold | VTH - VCM, 4 kHz to the band | VTH - VCM, 1 Hz to 4 kHz |
+| VCM | VCM times its transfer to the detector input times 2 sin(pi f T), T = 4 slots | same, 1 Hz to 4 kHz |
+| VREF | VCM - VREF, 4 kHz to the band | u/Vr times VCM - VREF from the Rref corner to 4 kHz |
+
+The detector is taken as chopped exactly when the CHOP port of XZCD1 is wired to a port of XPH that a kit cell
+inside obelus_phases drives. A square-wave chopper at f_ch folds the 1/f density at its odd harmonics onto DC:
+
+    S(0) = (8/pi^2) * sum over odd n with n*f_ch <= band of K/(n*f_ch) / n^2
+
+which tends to 7*zeta(3)/pi^2 * K/f_ch, about 0.85 K/f_ch. With K = (152 nV)^2 * 1 kHz and f_ch = 128 kHz the
+slow term falls from 13.8 to 0.78 uV over 1 Hz to 4 kHz (`tests/test_noise.py` holds both figures). The rule
+takes the whole fitted 1/f as chopped. A source of 1/f that is steered with the chopper rather than modulated by
+it, such as the offset current of the first redesign attempt, must be taken out of the detector bench's `.noise`
+and counted on its own, or the residual reads low.
+
+The chopped path was run once on the cells of the first redesign attempt (branch `zcd`) in a scratch copy of
+this tree. The rule found CHOP1 on the controller's flop and took the detector as chopped at 128 kHz, the held
+deck wired CHOP1 and CHOP1_B in one state, and the detector's slow 1/f fell from 106 to 6.0 uV. That mix of cells
+gives no rising u(Rs), so it printed no resolution.
+
+Failures met:
+
+- **Island read at the detector input.** The first held deck read the noise of Z1 - VTH. With the island
+  floating, a current into O1 charges Cs, so the transfer for the ramp current was 6 MOhm at 4 kHz (1400 Rs) and
+  rising towards low frequencies. The part common to X and Z1 only moves the crossing in time, and the charge
+  left on Cs is set by X - Z1 at the crossing. Fix: the sensor and ramp terms are read across Rs. The ramp's
+  transfer is then 0.865 Rs at 4 kHz, close to G, and 0.98 Rs at 10 MHz. The sensor's transfer peaks at 1.04
+  near 16 MHz and falls to 0.76 at 100 MHz (4.5 kOhm, tt), so the island narrows the band only near its top.
+- **VCM through the held island.** Below about 300 Hz the ramp source's output resistance holds O1, so Cf acts
+  as a capacitor to ground and the held island follows VCM by half. VCM carries 1.1 uV/rtHz of 1/f at 1 kHz,
+  so counted as it stands it gave 44 uV of slow noise at tt. In the transfer X, B and VTH all start from the
+  same VCM when X is released, so only the change of VCM up to the crossing counts. Fix: the transfer is taken
+  times 2 sin(pi f T), with T = 4 slots from the release of X to the end of s3. VCM is then 0.1 uV at the
+  output.
+- **Band edges.** The rms of a spectrum between two frequencies used only the sweep points inside the band. At
+  20 points a decade that dropped up to 11 % of a white band's power (the sensor at ff read 76.8 uV a decision
+  instead of 78.7). Fix: the square of the density is interpolated at both edges.
+- **Two frequency grids.** ngspice steps `ac` and `noise` sweeps differently, 0.24 % apart at 200 MHz, so the
+  VCM transfer from `ac` is interpolated onto the noise frequencies.
+
+Resolution before and after (model bench, `signoff sim signoff/obelus.toml model --samples 0`, runs in
+`build/model-before-CORNER` and `build/model-CORNER`):
+
+| | tt | ss_1v62_m40 | ff_1v98_125 |
+|---|---|---|---|
+| resolution_bits before | 10.673 | 10.855 | 10.369 |
+| resolution_bits after | 10.122 | 10.182 | 9.924 |
+| noise at the output after | 18.12 uV | 16.95 uV | 20.65 uV |
+| inl_pct, gain_error_pct | 0.0210, -1.499 | 0.0357, 0.123 | 0.0326, -3.027 |
+| CPU time of one run, before and after | 57 and 69 s | 59 and 67 s | 59 and 73 s |
+
+Each term at the output, in uV, with per decision and slow in parentheses:
+
+| term | tt | ss_1v62_m40 | ff_1v98_125 |
+|---|---|---|---|
+| kT/Cs | 1.88 (28.6, 0) | 1.56 (23.8, 0) | 2.30 (35.1, 0) |
+| detector white | 9.10 (138.7, 0) | 7.32 (111.7, 0) | 11.85 (180.7, 0) |
+| detector 1/f | 12.41 (13.4, 12.38) | 11.85 (12.8, 11.82) | 13.79 (14.9, 13.75) |
+| sensor | 4.52 (69.0, 0) | 4.29 (65.4, 0) | 5.16 (78.7, 0) |
+| ramp source | 6.83 (101.8, 1.47) | 6.82 (102.1, 1.35) | 6.80 (100.8, 1.62) |
+| threshold | 4.57 (33.0, 4.03) | 5.07 (31.1, 4.64) | 4.20 (36.2, 3.46) |
+| VCM | 0.11 (0.78, 0.10) | 0.11 (1.03, 0.09) | 0.14 (1.16, 0.12) |
+| VREF | 0.40 (0.04, 0.40) | 0.40 (0.03, 0.40) | 0.40 (0.04, 0.40) |
+
+`make budget CORNER=ff` (runs in `build/budget-tt` and `build/budget-ff_1v98_125`) gives the same figures for
+every term, 20.65 uV in all (9.90 bit alone), with three small differences that come from the gain it uses. The
+budget takes G from the `gain` bench (0.851) and u as G*I*Rs, while the model takes G and u from its own
+transfers (0.867). The ramp's slow term is therefore 1.59 against 1.62 uV, VREF's slow term 0.395 against 0.400
+uV, and the range at Z 68.15 against 69.54 mV.
+
+The model now agrees with the budget, and resolution reads 0.45 to 0.67 bit lower than before at each corner. The
+detector's in-band 1/f is the largest term at every corner, and the threshold is the largest slow term after it
+(3.5 to 4.6 uV).
