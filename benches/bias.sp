@@ -20,7 +20,9 @@ XRkib ki_src 0 0 sky130_fd_pr__res_high_po w=2 l=183.29
 XMkic vref ncasc ki_mid 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * TEST UNIT
-Vdrain drain 0 0.35
+* The drain sits at 0.45 V, below the lowest output that a ramp reaches while it carries current (O1 at
+* 0.47 V, ss, 1.62 V, 125 C, 0.5 kOhm, preset bench). O1 falls lower only while the ramp is steered to VDD.
+Vdrain drain 0 0.45
 XMub unit_mid nbias unit_src 0 sky130_fd_pr__nfet_01v8 w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XRub unit_src 0 0 sky130_fd_pr__res_high_po w=2 l=183.29
 XMus unit_on vdd unit_mid 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a unit's share of the steering switch
@@ -29,7 +31,7 @@ XMuc drain ncasc unit_on 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 
 .control
 set num_threads=1
 
-* OPERATING POINT, TEST UNIT AT 0.35 V
+* OPERATING POINT, TEST UNIT AT 0.45 V
 op
 let vdd = v(vdd)
 if abs(v(nbias) - 0.65) > 0.2 | abs(v(ncasc) - 0.75) > 0.2
@@ -85,7 +87,7 @@ echo "pkI_ua = $&pkI_ua"
 echo "power_uw = $&power_uw"
 
 * TEST UNIT DRAIN SWEEP
-dc Vdrain 0.35 $&vdd 0.005
+dc Vdrain 0.45 $&vdd 0.005
 let unit = -i(Vdrain)
 let error = abs(unit - 5e-6)/5e-6*100
 let copy_err_pct = vecmax(error)
