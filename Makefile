@@ -50,9 +50,11 @@ budget:
 gds:
 	@mkdir -p build/gds
 	$(LAYOUT_PYTHON) scripts/layout.py --out build/gds/obelus_int1.gds --png doc/layout_int1.png
+	$(LAYOUT_PYTHON) scripts/layout.py --cell obelus_zcd --out build/gds/obelus_zcd.gds --png doc/layout_zcd.png
 
 layout: gds
 	signoff extract signoff/obelus_int1.toml
+	signoff extract signoff/obelus_zcd.toml
 
 decim datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1

@@ -466,7 +466,256 @@ def draw(unit_w=60.0, unit_l=6.0, fingers=1, cascode_w=10.0, cascode_l=0.5, resi
     return top
 
 
-def picture(path, gds):
+# ZERO-CROSSING DETECTOR
+# One row a device: kit device, W, L, fingers, band, x of each unit, rise of its diffusion, and the drain, gate and
+# source nets. A device with several x is split into single-finger units at those places, which is how the pair
+# and the mirror are interleaved. Dummies (names from D) carry their rail on every strip.
+ZCD_DEVICES = [
+    ("XM1", "nfet_01v8", 40, 1, 4, "tail", (8.0,), 0, "tail NBIAS tail_src"),
+    ("XM11", "nfet_01v8", 30, 1, 3, "tail", (14.5,), 0, "foot NBIAS foot_src"),
+    ("XM10", "nfet_01v8_lvt", 10, 0.5, 1, "tail", (19.9,), 0, "sink NCASC foot"),
+    ("XM2D", "nfet_01v8_lvt", 4, 0.15, 1, "pair", (1.5,), 0, "VDD ENB tail"),
+    ("XM2", "nfet_01v8_lvt", 4, 0.15, 1, "pair", (2.8,), 0, "common EN tail"),
+    ("DN", "nfet_01v8_lvt", 8, 0.5, 2, "pair", (6.5, 14.0), 0, "VSS VSS VSS"),
+    ("XM3", "nfet_01v8_lvt", 8, 0.5, 2, "pair", (8.0, 12.5), 0, "diode IN common"),
+    ("XM4", "nfet_01v8_lvt", 8, 0.5, 2, "pair", (9.5, 11.0), 0, "pre REF common"),
+    ("XM9", "nfet_01v8_lvt", 1, 0.15, 1, "pair", (19.6,), 0.55, "fire EN sink"),
+    ("XM12", "nfet_01v8", 0.42, 0.15, 1, "pair", (21.1,), 1.2, "fire ENB VSS"),
+    ("XM7", "pfet_01v8", 0.42, 0.15, 1, "mirror", (4.5,), 1.19, "pre EN VDD"),
+    ("DP", "pfet_01v8_lvt", 4, 1, 2, "mirror", (6.5, 20.5), 0, "VDD VDD VDD"),
+    ("XM5", "pfet_01v8_lvt", 4, 1, 2, "mirror", (8.5, 18.5), 0, "diode diode VDD"),
+    ("XM6", "pfet_01v8_lvt", 4, 1, 2, "mirror", (10.5, 16.5), 0, "pre diode VDD"),
+    ("XM8", "pfet_01v8_lvt", 4, 1, 2, "mirror", (12.5, 14.5), 0, "fire pre VDD"),
+]
+
+# Each band: bottom of its diffusion, whether it is turned over (gates below), and the height of each met2 bus
+# above that bottom. The chopper's input switches go right of the pair (15.1 to 19.4), and its mirror switches
+# right of the mirror in the same well (22.1 to 27.3).
+ZCD_BANDS = {
+    "tail": (1.5, False, {"tail": 8.55, "foot": 8.55, "tail_src": 9.35, "foot_src": 9.35}),
+    "pair": (16.0, False, {"tail": 0.35, "sink": 0.7, "common": 1.15, "fire": 1.45, "diode": 1.95, "pre": 2.75}),
+    "mirror": (23.4, True, {"diode": 0.3, "fire": 0.85, "pre": 1.4}),
+}
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+ZCD_CELLS = [("sky130_fd_sc_hd__tapvpwrvgnd_1", 0.46), ("sky130_fd_sc_hd__o21a_1", 2.76),
+             ("sky130_fd_sc_hd__inv_1", 1.38), ("sky130_fd_sc_hd__tapvpwrvgnd_1", 0.46)]
+
+
+class Unit:
+    """One placed device or finger, with the net of each strip."""
+
+    def __init__(self, placed, band, nets):
+        drain, _, source = nets
+        self.placed, self.band = placed, band
+        self.nets = [source if i % 2 == 0 else drain for i in range(len(placed.columns))]
+
+
+def zcd_units(top):
+    units = {}
+    for name, kind, w, l, fingers, band, places, rise, nets in ZCD_DEVICES:
+        bottom, flip, _ = ZCD_BANDS[band]
+        split = len(places) > 1
+        device = mos(f"zcd_{name.lower()}", w / fingers if split else w, l, 1 if split else fingers,
+                     kind="p" if kind.startswith("p") else "n", lvt=kind.endswith("lvt"), tied=name[0] == "D")
+        y = bottom + rise + (device.height if flip else 0)
+        units[name] = [Unit(Placed(top, device, x, y, flip), band, nets.split()) for x in places]
+    return units
+
+
+def zcd_bus(top, units, band, net, extra=()):
+    """A met2 bus of one band with a via on every strip of its net, reaching also the x places in extra."""
+    bottom, _, levels = ZCD_BANDS[band]
+    strips = [column for group in units.values() for unit in group if unit.band == band
+              for column, name in zip(unit.placed.columns, unit.nets) if name == net]
+    xs = [column.center().x for column in strips] + list(extra)
+    rail = bus(top, bottom + levels[net] - BUS / 2, min(xs) - 0.2, max(xs) + 0.2)
+    for column in strips:
+        tie(top, column, rail)
+    return rail
+
+
+def riser(top, x, low, high, bottom="met2", top_layer="met2"):
+    """A met3 riser between two points, each on met2 or on a met1 strip."""
+    for y, layer in ((low, bottom), (high, top_layer)):
+        if layer == "met1":
+            via(top, "via1", x, y)
+        stack(top, x, y, "met3")
+    box(top, "met3", x - 0.2, low, x + 0.2, high)
+
+
+def pin(top, cell_x, cell_y, x, y):
+    """An mcon with its met1 on a standard cell's li pin."""
+    x, y = cell_x + x, cell_y + y
+    box(top, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    return box(top, "met1", x - 0.13, y - 0.175, x + 0.13, y + 0.175)
+
+
+def stub(top, gate, y):
+    """A met1 stub from a gate strap to a met2 track at y, with its via."""
+    x = gate.center().x
+    box(top, "met1", x - 0.13, min(gate.center().y, y), x + 0.13, max(gate.center().y, y))
+    via(top, "via1", x, y)
+
+
+def draw_zcd(kit_gds):
+    top = layout.create_cell("obelus_zcd")
+    units = zcd_units(top)
+    first = {name: group[0].placed for name, group in units.items()}
+    level = {band: {net: bottom + height for net, height in levels.items()}
+             for band, (bottom, _, levels) in ZCD_BANDS.items()}
+
+    # N IMPLANT
+    # One box over each n band, because the gaps between its devices are narrower than the nsdm spacing.
+    for band, left, right, height in (("tail", "XM1", "XM10", 10.0), ("pair", "XM2D", "XM12", 4.0)):
+        bottom = ZCD_BANDS[band][0]
+        box(top, "nsdm", first[left].left - MARGIN, bottom - 0.13, first[right].right + MARGIN,
+            bottom + height + 0.13)
+
+    # SUBSTRATE AND WELL TIES
+    ground = tap(top, "p", -0.5, 0.3, 27.0, 0.8)
+    middle = tap(top, "p", 6.3, 14.5, 21.6, 15.0)
+    box(top, "met1", 7.3, ground.top - 0.05, 7.6, middle.bottom + 0.05)
+    supply = tap(top, "n", 1.5, 26.1, 28.5, 26.6)
+    box(top, "nwell", 1.0, 22.6, 28.9, 27.0)
+    for unit in units["DN"]:
+        for column in unit.placed.columns:
+            box(top, "met1", column.left, middle.top - 0.05, column.right, column.bottom + 0.01)
+    for group in ("DP", "XM5", "XM6", "XM8", "XM7"):
+        for unit in units[group]:
+            for column, net in zip(unit.placed.columns, unit.nets):
+                if net == "VDD":
+                    box(top, "met1", column.left, column.top - 0.01, column.right, supply.bottom + 0.05)
+    label(top, "met1", "VSS", 3.0, ground.center().y)
+    label(top, "met1", "VDD", 3.0, supply.center().y)
+
+    # TAIL AND THRESHOLD SINK
+    # Each degeneration resistor has its first head at the top of its left leg, reached in met2 by the source bus
+    # of its device, and its last head at the bottom of the right leg, on the substrate tie.
+    heads = []
+    for name, w, l, x in (("zcd_xr1", 2.0, 29.52, 0.0), ("zcd_xr11", 1.0, 35.72, 22.3)):
+        device = resistor(name, w, l)
+        trans = db.DCplxTrans(1, 0, False, x, 1.5)
+        top.insert(db.DCellInstArray(device.cell.cell_index(), trans))
+        upper, lower = (trans * head for head in device.heads)
+        box(top, "met1", lower.left, ground.top - 0.05, lower.right, lower.bottom + 0.05)
+        via(top, "via1", upper.center().x, upper.center().y)
+        heads.append(upper.center())
+    for head, net in zip(heads, ("tail_src", "foot_src")):
+        rail = zcd_bus(top, units, "tail", net, extra=[head.x])
+        box(top, "met2", head.x - 0.16, rail.bottom, head.x + 0.16, head.y)
+    tail = zcd_bus(top, units, "tail", "tail")
+    zcd_bus(top, units, "tail", "foot")
+    gates = first["XM1"].gate, first["XM11"].gate
+    box(top, "met1", gates[0].left, gates[0].bottom, gates[1].right, gates[1].top)
+    label(top, "met1", "NBIAS", gates[1].center().x, gates[1].center().y)
+    label(top, "met1", "NCASC", first["XM10"].gate.center().x, first["XM10"].gate.center().y)
+
+    # ENABLE SWITCHES AND INPUT PAIR
+    riser(top, tail.left + 0.2, tail.center().y, level["pair"]["tail"])
+    zcd_bus(top, units, "pair", "tail", extra=[tail.left + 0.2])
+    zcd_bus(top, units, "pair", "common")
+    zcd_bus(top, units, "pair", "diode", extra=[units["XM5"][0].placed.columns[1].center().x])
+    pre_x = first["XM8"].right + 0.22
+    zcd_bus(top, units, "pair", "pre", extra=[pre_x])
+    drain = first["XM2D"].columns[1]
+    riser(top, drain.center().x, level["pair"]["pre"] + 0.7, supply.center().y, "met1", "met1")
+
+    inputs = [unit.placed.gate for unit in units["XM3"]]
+    for gate in inputs:
+        via(top, "via1", gate.center().x, gate.center().y)
+    bar = box(top, "met2", inputs[0].center().x - 0.16, inputs[0].center().y - 0.15, inputs[1].center().x + 0.16,
+              inputs[0].center().y + 0.15)
+    references = [unit.placed.gate for unit in units["XM4"]]
+    box(top, "met1", references[0].left, references[0].bottom, references[1].right, references[1].top)
+    label(top, "met2", "IN", inputs[0].center().x, bar.center().y)
+    label(top, "met1", "REF", references[0].center().x, references[0].center().y)
+
+    # THRESHOLD STAGE
+    sink = first["XM10"].columns[1]
+    zcd_bus(top, units, "pair", "sink", extra=[sink.center().x])
+    riser(top, sink.center().x, 6.5, level["pair"]["sink"], "met1")
+    source = first["XM12"].columns[0]
+    box(top, "met1", source.left, middle.top - 0.05, source.right, source.bottom + 0.01)
+
+    # STANDARD CELLS
+    # The kit's own cells, read from its GDS, abut in a row on the pair band with a tap cell at each end.
+    library = db.Layout()
+    library.read(str(kit_gds))
+    x, y = 22.8, ZCD_BANDS["pair"][0]
+    places = {}
+    for name, width in ZCD_CELLS:
+        target = layout.cell(name)
+        if target is None:
+            target = layout.create_cell(name)
+            target.copy_tree(library.cell(name))
+        top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(x, y)))
+        places.setdefault(name, x)
+        x += width
+    latch, enable = places["sky130_fd_sc_hd__o21a_1"], places["sky130_fd_sc_hd__inv_1"]
+    box(top, "met1", source.left, y - 0.24, 22.8, y + 0.24)
+    box(top, "met1", x - 0.1, y + 2.48, x + 0.5, y + 2.96)
+    riser(top, x + 0.3, y + 2.72, supply.center().y, "met1", "met1")
+
+    fire_x = 21.9
+    fire = pin(top, latch, y, 2.56, 1.445)
+    via(top, "via1", fire.center().x, fire.center().y)
+    zcd_bus(top, units, "pair", "fire", extra=[fire_x, fire.center().x])
+    armed = pin(top, latch, y, 1.3, 1.19)
+    label(top, "met1", "ARM", armed.center().x, armed.center().y)
+    output = pin(top, latch, y, 0.225, 1.8)
+    feedback = pin(top, latch, y, 2.05, 1.8)
+    box(top, "met1", output.left, output.bottom, feedback.right, feedback.top)
+    label(top, "met1", "OUT", output.center().x + 0.6, output.center().y)
+
+    # ENABLE TRACKS
+    on, off = 21.15, 21.75
+    ready = pin(top, enable, y, 0.41, 1.195)
+    inverse = pin(top, enable, y, 0.95, 1.8)
+    via(top, "via1", ready.center().x, ready.center().y)
+    box(top, "met2", ready.center().x - 0.16, ready.center().y, ready.center().x + 0.16, on + 0.15)
+    via(top, "via1", inverse.center().x, inverse.center().y)
+    riser(top, inverse.center().x, inverse.center().y, off)
+    enabled = [first[name].gate for name in ("XM2", "XM7", "XM9")]
+    disabled = [first[name].gate for name in ("XM2D", "XM12")]
+    for gate in enabled:
+        stub(top, gate, on)
+    for gate in disabled:
+        stub(top, gate, off)
+    box(top, "met2", enabled[0].center().x - 0.2, on - 0.15, ready.center().x + 0.16, on + 0.15)
+    box(top, "met2", disabled[0].center().x - 0.2, off - 0.15, inverse.center().x + 0.2, off + 0.15)
+    label(top, "met2", "EN", enabled[0].center().x + 0.6, on)
+
+    # MIRROR
+    # The diode gates on either side of XM8 meet on a met2 bar below the row, where the diode riser from the pair
+    # stops on its way to the drain bus. The pre riser stops on XM8's joined gates in the same way.
+    sides = [units["XM5"][0], units["XM6"][0]], [units["XM6"][1], units["XM5"][1]]
+    straps = []
+    for side in sides:
+        left, right = side[0].placed.gate, side[1].placed.gate
+        straps.append(box(top, "met1", left.left, left.bottom, right.right, right.top))
+    gate_y = straps[0].center().y
+    bar_y = gate_y - 0.7
+    for strap in straps:
+        x = strap.center().x
+        via(top, "via1", x, gate_y)
+        box(top, "met2", x - 0.16, bar_y, x + 0.16, gate_y)
+    diode_x = units["XM5"][0].placed.columns[1].center().x
+    box(top, "met2", diode_x - 0.2, bar_y - 0.15, straps[1].center().x + 0.16, bar_y + 0.15)
+    riser(top, diode_x, level["pair"]["diode"], level["mirror"]["diode"])
+    stack(top, diode_x, bar_y, "met3")
+    zcd_bus(top, units, "mirror", "diode")
+    thresholds = [unit.placed.gate for unit in units["XM8"]]
+    box(top, "met1", thresholds[0].left, thresholds[0].bottom, thresholds[1].right, thresholds[1].top)
+    riser(top, pre_x, level["pair"]["pre"], level["mirror"]["pre"])
+    via(top, "via1", pre_x, gate_y)
+    stack(top, pre_x, gate_y, "met3")
+    zcd_bus(top, units, "mirror", "pre", extra=[pre_x])
+    zcd_bus(top, units, "mirror", "fire", extra=[fire_x])
+    riser(top, fire_x, level["pair"]["fire"], level["mirror"]["fire"])
+    return top
+
+
+def picture(path, gds, size=(900, 720)):
     import klayout.lay as lay
 
     view = lay.LayoutView()
@@ -476,22 +725,26 @@ def picture(path, gds):
         view.load_layer_props(str(props))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(path), 900, 720)
+    view.save_image(str(path), *size)
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/gds/obelus_int1.gds")
+    parser.add_argument("--cell", choices=["obelus_int1", "obelus_zcd"], default="obelus_int1")
+    parser.add_argument("--out", help="default build/gds/CELL.gds")
     parser.add_argument("--png", help="also write a picture of the layout here")
     args = parser.parse_args()
-    top = draw()
-    out = Path(args.out)
+    if args.cell == "obelus_zcd":
+        top = draw_zcd(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS)
+    else:
+        top = draw()
+    out = Path(args.out or f"build/gds/{args.cell}.gds")
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
     bbox = top.dbbox()
     print(f"wrote {out}: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.area():.0f} um2")
     if args.png:
-        picture(args.png, out)
+        picture(args.png, out, (600, 560) if args.cell == "obelus_zcd" else (900, 720))
 
 
 if __name__ == "__main__":

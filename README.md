@@ -33,7 +33,7 @@ virtual ground Z1, so no switch resistance is read as sensor resistance.
 |---|---|---|
 | obelus_bias | cells/obelus_bias.spice | bias of the degenerated 5 uA unit (NBIAS, NCASC), PMOS copy of kI into VCM through the threshold resistor (VTH), res_high_po divider with VCM, VS2, VDAC_HI, VDAC_LO and their MIM decoupling |
 | obelus_int1 | cells/obelus_int1.spice | four degenerated 60/6 units steered below their cascodes into O1 or a dump, one-unit kI sink at VREF, preset of O1, Cs and Cf of 5 pF, B and X switches; drawn by scripts/layout.py |
-| obelus_zcd | cells/obelus_zcd.spice | LVT preamplifier into a threshold stage and a latch held until ARM falls |
+| obelus_zcd | cells/obelus_zcd.spice | LVT preamplifier into a threshold stage and a latch held until ARM falls; drawn by scripts/layout.py |
 | obelus_int2 | cells/obelus_int2.spice | Cs2 of 0.2 pF sampling O1 against VS2, Cf2 of 0.8 pF, half-unit ramp, DAC switches to VDAC_HI and VDAC_LO |
 | obelus_quant | cells/obelus_quant.spice | StrongARM latch with an SR latch |
 | obelus_phases | cells/obelus_phases.spice | slot counter, half-slot copies, slot decoding with break-before-make, BIT and Y1 registers |
@@ -57,6 +57,8 @@ virtual ground Z1, so no switch resistance is read as sensor resistance.
 
 Figures below are from this design, from one `signoff run` of `signoff/obelus.toml` (the whole modulator, with
 obelus_int1 simulated from its extracted layout and every other block from its schematic) and one `make blocks`.
+The specification rows were run before obelus_zcd was drawn. With its extraction the model reads 10.78 bit at tt
+(10.67 on the schematic), and the preset bench at ss reads a margin of 274.3 mV and a slack of 163.1 ns.
 Each names its bench and corner, and the whole-modulator benches run at 2.5 kOhm unless said otherwise.
 
 ### Specification rows
@@ -91,9 +93,9 @@ reltol 1e-4 with a 1 ns step ceiling, because the default tolerance moved the 2.
 | figure | tt | ss, 1.62 V, -40 C | ff, 1.98 V, 125 C | run |
 |---|---|---|---|---|
 | sampling gain G (extracted obelus_int1) | 0.861 | 0.869 | 0.851 | `gain` |
-| detector delay t_d | 7.35 ns | 7.74 ns | 7.45 ns | `zcd` |
-| overshoot delta | 25.0 mV | 26.3 mV | 25.3 mV | `zcd` |
-| detector tail current while active | 22.0 uA | 22.7 uA | 21.1 uA | `zcd` |
+| detector delay t_d (extracted obelus_zcd) | 8.89 ns | 9.84 ns | 8.83 ns | `zcd` |
+| overshoot delta (extracted obelus_zcd) | 30.2 mV | 33.4 mV | 29.9 mV | `zcd` |
+| detector tail current while active | 21.9 uA | 22.5 uA | 21.0 uA | `zcd` |
 | VCM | 0.882 V | 0.794 V | 0.973 V | `bias` |
 | kI * Rref, unloaded | 125.0 mV | 125.0 mV | 125.1 mV | `bias` |
 | least stack headroom (Vds - Vdsat) | 19.6 mV | 12.5 mV | 7.6 mV | `bias` |
@@ -108,8 +110,8 @@ bench's least headroom is below zero at ss, 1.62 V, 125 C and at ff with the pas
     make sim RS=2500 CORNER=ss VDD=1.62 TEMP=-40    # 80 cycles of the whole modulator, windowed mean
     make model CORNER=ff_1v98_125                   # model bench at one corner
     make budget CORNER=ff                           # noise, nonlinearity and drift split, drift against tt
-    make layout                                     # obelus_int1's GDS, doc/layout_int1.png and extraction
-    make extract-sim CORNER=tt                      # tran on the drawn first integrator's extraction
+    make layout                                     # both GDS files, their pictures in doc/ and extractions
+    make extract-sim CORNER=tt                      # tran on the drawn blocks' extractions
     make linearity                                  # five sensor values, charge-balanced, doc/linearity.md
     make crossings                                  # block benches at the crossing corners, doc/crossings.md
     make test                                       # pytest, block benches at three corners, signoff run
@@ -175,20 +177,24 @@ SIGNOFF OPEN means that everything that failed is on the pending list below, and
 `signoff/obelus_int1.toml` judges the drawn first integrator (kind analog): DRC in KLayout and Magic, LVS, the
 extraction, and the sampling gain G of `benches/int1_gain.sp` at least 0.80 at the three corners on that
 extraction. A planted fault ties the kI cascode's drain to VSS, which LVS must catch. It has no locked limits of
-its own, so its corners are copied from the modulator's. `make signoff` builds the layout first (about 3 s).
+its own, so its corners are copied from the modulator's. `make signoff` builds the layouts first (about 8 s).
 `signoff/obelus.toml` gives obelus_int1 its layout key, so every modulator row simulates its extraction, and a
 second planted fault (the preset switch with a 4 um channel, in schematic and layout) must fail the start margin.
+`signoff/obelus_zcd.toml` judges the drawn detector the same way, with its delay t_d from `benches/zcd.sp` at
+most 12 ns at the three corners on its extraction, and `signoff/obelus.toml` gives it its layout key too.
 Layout notes are in `doc/design_notes.md`.
 
 ![obelus_int1](doc/layout_int1.png)
+
+![obelus_zcd](doc/layout_zcd.png)
 
 ## Pending
 
 `signoff/pending` lists every row that is not met, with its figure and reason, and every part of the
 specification that is not built yet. CI prints it on every run. Not met yet: resolution at every corner (10.4 to
 10.9 bits against 12, with the fast detector the largest term) and model_agreement (not built). Not built yet:
-a low-noise first detector (a first attempt was not adopted), the decimator with its flow, the detector's
-layout, the detector-tail fault and the datasheet. The crossings leave the bias bench's least headroom below
+a low-noise first detector (a first attempt was not adopted), the decimator with its flow, the detector-tail
+fault and the datasheet. The crossings leave the bias bench's least headroom below
 zero at two corners, and the unit's output resistance at ff is under its target.
 
 CI took 2754 s on eight cores on a clean clone of this design, with an empty HOME, against the 30 minutes

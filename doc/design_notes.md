@@ -188,6 +188,80 @@ is 0.46 nA on the extraction against 0.85 nA on the schematic, which still gives
   bus, which no longer exists, so it failed to apply and the run failed on the faults check. The fault now ties
   the kI cascode's drain to the VSS bus of the cascode row, and LVS reports VREF short of one drain.
 
+## Layout of the detector
+
+`scripts/layout.py --cell obelus_zcd` draws the detector into `build/gds/obelus_zcd.gds` (29.5 by 26.8 um,
+792 um2). The devices come from the table `ZCD_DEVICES`, one row a device with its kit name, W, L, fingers, band,
+the x of each unit and the drain, gate and source nets, and every strip is tied to the met2 bus of its net in
+its band. Three bands are stacked:
+
+- The tail band holds XM1 (four fingers of 10/1), XM11 (three of 10/1) and XM10 between the two degeneration
+  resistors. Each res_high_po is folded into three legs, with its first head reached by the source bus in met2
+  and its last head on the substrate tie along the bottom edge.
+- The pair band holds XM2D and XM2 on the left, the input pair as D A B B A D (4/0.5 units, tied dummies on VSS),
+  XM9 and XM12 on the right, and the kit cells (tap, o21a_1, inv_1, tap) abutted at the right end.
+- The mirror band lies in one n-well, turned over so that its gates face the pair. XM5, XM6 and XM8 are 2/1
+  units in the order D A B C C B A D, so the mirror and the threshold device share one centroid, and XM7 sits at
+  the left end.
+
+A p-tap strip runs between the tail and pair bands, and an n-tap strip along the top carries VDD. The pair's
+drains reach the mirror through met3 risers, EN and ENB run in met2 between the pair and the mirror, and every
+gate drops onto them with a met1 stub. IN joins the outer units of the pair in a met2 bar over the joined REF
+gates.
+
+Room is left for the chopper: 15.1 to 19.4 um in the pair band, beside the pair, for the four input switches, and
+22.1 to 27.3 um in the mirror band's well for the switches of the mirror. A switch is one more row of the table,
+with its band, x and nets. A 6 um switch goes in as two 3 um fingers so that it spans the pair band's buses, and
+each new net needs a bus height in `ZCD_BANDS`. CHOP and CHOP_B would get met2 tracks beside EN and ENB. A
+larger tail needs the x of XM11, XM10 and XR11 moved right, and the tap and the kit cells with them.
+
+Wiring capacitance from the extraction (Magic, capacitance only):
+
+| net | to VSS | in all |
+|---|---|---|
+| IN | 0.77 fF | 2.58 fF |
+| REF | 0.63 fF | 1.90 fF |
+| pre | 1.12 fF | 9.38 fF |
+| diode | 1.50 fF | 11.05 fF |
+| fire | 0.98 fF | 5.73 fF |
+| common | 1.32 fF | 7.16 fF |
+| tail | 1.31 fF | 9.36 fF |
+
+The whole cell comes to 86.8 fF. The detector bench on the extraction, with `signoff/obelus.toml` (bench
+inverters from their schematic):
+
+| figure | tt, 1.8 V, 27 C | ss, 1.62 V, -40 C | ff, 1.98 V, 125 C |
+|---|---|---|---|
+| t_d, schematic | 7.35 ns | 7.74 ns | 7.45 ns |
+| t_d, extraction | 8.89 ns | 9.84 ns | 8.83 ns |
+| delta, schematic | 25.0 mV | 26.3 mV | 25.3 mV |
+| delta, extraction | 30.2 mV | 33.4 mV | 29.9 mV |
+
+The extra delay comes from the wiring on pre. With every wiring capacitor removed, the extraction reads
+t_d = 7.36 ns and delta = 25.0 mV at tt, so splitting the pair and the mirror into units changes nothing by
+itself. Removing only the capacitors on pre and fire gives 7.39 ns. Of the 9.4 fF on pre, 2.8 fF goes to VDD,
+1.8 fF to common and 1.8 fF to diode. They come from the drain strips of XM4 and XM6 beside their neighbours'
+source strips, and from the pre and diode buses, which both straddle the centroid.
+
+The modulator's model bench at tt reads 10.78 bit with the extracted detector against 10.67 on its schematic,
+because the longer delay narrows the detector's noise band. At ss the preset bench reads a margin of 274.3 mV and
+a slack of 163.1 ns with the extracted detector, against 282.0 mV and 160.3 ns on its schematic.
+`signoff/obelus_zcd.toml` bounds t_d at 12 ns at the three corners, on the extraction alone. There, the bench's
+own kit inverters are simulated from their extraction too, and t_d reads 8.91, 9.60 and 8.62 ns.
+
+- **Implant gaps inside a band.** KLayout's deck reported nsdm.1 twice: the n implants of XM1 and XM11 were
+  0.35 um apart and those of XM9 and XM12 0.07 um, against 0.38 um. Fix: one nsdm box over each n band.
+- **Tap strip beside a resistor.** The p-tap strip between the bands ended 0.4 um from XR11, which broke poly.9
+  in Magic (0.48 um from diffusion to a poly resistor) and psdm.1 in KLayout. Fix: the strip ends 0.7 um short of
+  the resistor, and XM12's source and the kit cells' VGND reach it in met1.
+- **XM7 off the pre bus.** Moving the pre bus of the mirror band to its top left XM7's short diffusion below it,
+  and LVS reported pre split in two. Fix: XM7's rise in the table follows the bus, and LVS matched again.
+- **Pre riser over the IN bar.** The first pre riser crossed the end of the IN bar in met3, which gave 0.23 fF
+  from IN to pre. Pre moves with IN at about 50 times its swing, so the bench read 3.2 fF of input capacitance
+  against 9.2 fF on the schematic. Fix: the riser moved to the gap between the two XM8 units, which left 0.18 fF
+  and 5.8 fF. Reordering the mirror band's buses so that pre lies farthest from diode changed t_d by less than
+  0.01 ns, so the wiring on pre was left as drawn.
+
 ## Ramp source and kI units
 
 The unit is now an nfet_01v8 of 60/6 over a 30 kOhm res_high_po (w=2, 0.15 V at 5 uA) under a 10/0.5 LVT
