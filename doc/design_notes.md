@@ -245,7 +245,8 @@ source strips, and from the pre and diode buses, which both straddle the centroi
 
 The modulator's model bench at tt reads 10.78 bit with the extracted detector against 10.67 on its schematic,
 because the longer delay narrows the detector's noise band. At ss the preset bench reads a margin of 274.3 mV and
-a slack of 163.1 ns with the extracted detector, against 282.0 mV and 160.3 ns on its schematic.
+a slack of 163.1 ns with the extracted detector, against 282.0 mV and 160.3 ns on its schematic. With the
+preset fault planted it reads 3.9 mV there, so the fault is still caught.
 `signoff/obelus_zcd.toml` bounds t_d at 12 ns at the three corners, on the extraction alone. There, the bench's
 own kit inverters are simulated from their extraction too, and t_d reads 8.91, 9.60 and 8.62 ns.
 
