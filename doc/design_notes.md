@@ -327,7 +327,16 @@ the bias bench's test unit carry an always-on copy of a unit's share of that swi
   at 0.9 V at ff (target 100) and 7.6 mV of least headroom, because the unit sits only 8 to 10 mV above Vdsat
   there. Cascodes of 20/0.5 for the whole I/kI family give 129 MOhm, but leave the cascode at O1 = 0.35 V
   without margin (-1 mV at ff) unless NCASC is lowered, which the second integrator and the detector share.
-  Still open.
+  We judged the unit by its term in the budget instead of the 100 MOhm target. `make budget CORNER=ff`
+  reads the ramp source's output admittance as 4.9 uV at Z, 0.007 % of range, against the 0.05 % that the
+  architecture allots to it and the 0.1 % of the nonlinearity row, so the units stay as they are.
+- **Test unit below the ramp's reach.** The crossings read the bias bench's least headroom at -53 mV at ss,
+  1.62 V, 125 C and -34 mV at ff with the passives high. It was the test cascode with its drain at 0.35 V,
+  the lowest O1 of a whole cycle, which O1 reaches only at slots 0.5 and 6 while the ramp is steered to VDD.
+  The preset bench now prints the lowest output inside each ramp window: O1 at 0.47 V (ss, 1.62 V, 125 C),
+  0.59 V (ss_1v62_m40), 0.62 V (ff, 1.62 V, 125 C) and 0.67 V (ff_1v98_125, passives high), and O2 at
+  0.66 V or more. Fix: the test drain sits at 0.45 V. The least headroom there is 34 mV at ss, 1.62 V,
+  125 C and 23 mV at ff with the passives high (single operating points of the bias bench).
 
 ## First detector, first redesign attempt (not adopted)
 
