@@ -32,7 +32,7 @@ RSMPB smpb_s smp_b 500
 
 * FIRST INTEGRATOR WITH ITS LOADS
 XINT1 vdd 0 nbias ncasc vcm vref rs_a rs_b o1 xcm bcm 0 pre_b ramp ramp_b obelus_int1
-XZCD1 vdd 0 rs_b vth 0 0 nbias ncasc stop1 obelus_zcd
+XZCD1 vdd 0 rs_b vth 0 0 0 vdd nbias ncasc stop1 obelus_zcd
 XINT2 vdd 0 nbias ncasc vs2 vdac_hi vdac_lo o1 z2 o2 smp smp_b smp 0 vdd 0 vdd 0 vdd vdd 0 vdd obelus_int2
 CSTOP stop1 0 5f
 

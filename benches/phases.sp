@@ -39,7 +39,7 @@ Rstop2 stop2_source stop2 1k
 
 * DEVICE UNDER TEST
 Xphases vdd 0 mclk rstn q stop1 stop2 xcm bcm bref pre1_b ramp1 ramp1_b en1 arm1 smp2t smp2t_b
-+ smp2b xf2 xf2_b dh2 dh2_b dl2 dl2_b pre2_b ramp2 ramp2_b en2 arm2 strobe y1 bit bit_en obelus_phases
++ smp2b xf2 xf2_b dh2 dh2_b dl2 dl2_b pre2_b ramp2 ramp2_b en2 arm2 strobe y1 bit bit_en chop1 chop1_b obelus_phases
 
 * LOADS
 Cxcm xcm 0 30f
@@ -68,10 +68,12 @@ Cstrobe strobe 0 30f
 Cy1 y1 0 30f
 Cbit bit 0 30f
 Cbit_en bit_en 0 30f
+Cchop1 chop1 0 0.1p ; gates of the detector's chopper and wire
+Cchop1_b chop1_b 0 0.1p
 
 .control
 set num_threads=1
-set outputs = ( xcm bcm bref pre1_b ramp1 ramp1_b en1 arm1 smp2t smp2t_b smp2b xf2 xf2_b dh2 dh2_b dl2 dl2_b pre2_b ramp2 ramp2_b en2 arm2 strobe y1 bit bit_en )
+set outputs = ( xcm bcm bref pre1_b ramp1 ramp1_b en1 arm1 smp2t smp2t_b smp2b xf2 xf2_b dh2 dh2_b dl2 dl2_b pre2_b ramp2 ramp2_b en2 arm2 strobe y1 bit bit_en chop1 chop1_b )
 set high_switches = ( xcm bcm bref smp2b smp2t xf2 dh2 dl2 strobe )
 set low_switches = ( smp2t_b xf2_b dh2_b dl2_b pre1_b pre2_b )
 save mclk rstn q stop1 stop2 $outputs
@@ -86,7 +88,7 @@ let errors = 0
 foreach node $outputs
   let e_$node = 0
 end
-foreach node smp2t_b xf2_b dh2_b dl2_b pre1_b pre2_b ramp1_b ramp2_b
+foreach node smp2t_b xf2_b dh2_b dl2_b pre1_b pre2_b ramp1_b ramp2_b chop1_b
   let e_$node = 1
 end
 foreach node $outputs
@@ -173,6 +175,11 @@ while m < 64
   let e_y1 = y1_now
   let e_bit = bit_now
   let e_bit_en = s eq 4
+  * The chopper steps at the start of every s7 and first toggles in cycle 3. It moves two flops
+  * after the edge, so in the sample just after that edge its present level is taken as right.
+  let moving = (c eq 3)*(s eq 7)*(h eq 0)
+  let e_chop1 = (c eq 3)*(s eq 7)*(h eq 1) + moving*v(chop1)[k]/vsupply
+  let e_chop1_b = (1 - moving)*(1 - e_chop1) + moving*v(chop1_b)[k]/vsupply
 
   foreach node $outputs
     let level = v($node)[k]

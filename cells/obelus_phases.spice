@@ -1,4 +1,4 @@
-.subckt obelus_phases VDD VSS MCLK RSTN Q STOP1 STOP2 XCM BCM BREF PRE1_B RAMP1 RAMP1_B EN1 ARM1 SMP2T SMP2T_B SMP2B XF2 XF2_B DH2 DH2_B DL2 DL2_B PRE2_B RAMP2 RAMP2_B EN2 ARM2 STROBE Y1 BIT BIT_EN
+.subckt obelus_phases VDD VSS MCLK RSTN Q STOP1 STOP2 XCM BCM BREF PRE1_B RAMP1 RAMP1_B EN1 ARM1 SMP2T SMP2T_B SMP2B XF2 XF2_B DH2 DH2_B DL2 DL2_B PRE2_B RAMP2 RAMP2_B EN2 ARM2 STROBE Y1 BIT BIT_EN CHOP1 CHOP1_B
 
 * CLOCK
 Xclock_buffer MCLK VSS VSS VDD VDD clock sky130_fd_sc_hd__clkbuf_2 ; _2 for eight clock pins and their wire
@@ -73,6 +73,18 @@ Xen2 late0 count3 VSS VSS VDD VDD EN2 sky130_fd_sc_hd__and2b_1
 Xramp2_gate count1 count3 PRE2_B VSS VSS VDD VDD ramp2_gate_n sky130_fd_sc_hd__nand3b_1
 Xramp2 ramp2_gate_n STOP2 VSS VSS VDD VDD RAMP2 sky130_fd_sc_hd__nor2_2 ; _2 for a fast rise, one gate from STOP2
 Xramp2_b RAMP2 VSS VSS VDD VDD RAMP2_B sky130_fd_sc_hd__inv_1
+
+* CHOPPER OF THE FIRST DETECTOR
+* A two-bit Johnson counter steps at the start of every s7 and CHOP1 toggles on every fourth step, so
+* each state lasts four cycles (fs/8). In s7 the first detector is off and X is held at VCM, so the
+* charge of the input switches at the toggle leaves RS_B through Rs before the next transfer.
+Xcycle0 count3_n cycle1_n RSTN VSS VSS VDD VDD cycle0 sky130_fd_sc_hd__dfrtp_1
+Xcycle1 count3_n cycle0 RSTN VSS VSS VDD VDD cycle1 sky130_fd_sc_hd__dfrtp_1
+Xcycle1_invert cycle1 VSS VSS VDD VDD cycle1_n sky130_fd_sc_hd__inv_1
+Xchop_step cycle0 cycle1 VSS VSS VDD VDD chop_step sky130_fd_sc_hd__and2b_1
+Xchop_next chop_step CHOP1 VSS VSS VDD VDD chop_next sky130_fd_sc_hd__xor2_1
+Xchop count3_n chop_next RSTN VSS VSS VDD VDD CHOP1 sky130_fd_sc_hd__dfrtp_1
+Xchop_b CHOP1 VSS VSS VDD VDD CHOP1_B sky130_fd_sc_hd__inv_2 ; _2 for the gates of six switches
 
 * B TO VCM
 * The terms overlap across s4/s5 (Y1 = 1) and s5/s6 (new Y1 = 0), so the output never drops
