@@ -127,8 +127,10 @@ def tap(cell, kind, x1, y1, x2, y2):
 class Placed:
     """A device instance in the top cell, with its strips, gate and height in top coordinates."""
 
-    def __init__(self, top, device, x, y, flip=False):
+    def __init__(self, top, device, x, y, flip=False, turn=False):
         trans = db.DCplxTrans(1, 0, flip, snap(x), snap(y))
+        if turn:
+            trans = db.DCplxTrans(1, 180, not flip, snap(x) + device.width, snap(y))
         top.insert(db.DCellInstArray(device.cell.cell_index(), trans))
         self.columns = [trans * column for column in device.columns]
         self.gate = trans * device.gate
@@ -471,31 +473,50 @@ def draw(unit_w=60.0, unit_l=6.0, fingers=1, cascode_w=10.0, cascode_l=0.5, resi
 # source nets. A device with several x is split into single-finger units at those places, which is how the pair
 # and the mirror are interleaved. Dummies (names from D) carry their rail on every strip.
 ZCD_DEVICES = [
-    ("XM1", "nfet_01v8", 40, 1, 4, "tail", (8.0,), 0, "tail NBIAS tail_src"),
-    ("XM11", "nfet_01v8", 30, 1, 3, "tail", (14.5,), 0, "foot NBIAS foot_src"),
-    ("XM10", "nfet_01v8_lvt", 10, 0.5, 1, "tail", (19.9,), 0, "sink NCASC foot"),
+    ("XM1", "nfet_01v8", 56, 1, 5, "tail", (8.0,), 0, "tail NBIAS tail_src"),
+    ("XM11", "nfet_01v8", 42, 1, 4, "tail", (15.8,), 0, "foot NBIAS foot_src"),
+    ("XM10", "nfet_01v8_lvt", 10, 0.5, 1, "tail", (22.5,), 0, "sink NCASC foot"),
     ("XM2D", "nfet_01v8_lvt", 4, 0.15, 1, "pair", (1.5,), 0, "VDD ENB tail"),
     ("XM2", "nfet_01v8_lvt", 4, 0.15, 1, "pair", (2.8,), 0, "common EN tail"),
     ("DN", "nfet_01v8_lvt", 8, 0.5, 2, "pair", (6.5, 14.0), 0, "VSS VSS VSS"),
-    ("XM3", "nfet_01v8_lvt", 8, 0.5, 2, "pair", (8.0, 12.5), 0, "diode IN common"),
-    ("XM4", "nfet_01v8_lvt", 8, 0.5, 2, "pair", (9.5, 11.0), 0, "pre REF common"),
-    ("XM9", "nfet_01v8_lvt", 1, 0.15, 1, "pair", (19.6,), 0.55, "fire EN sink"),
-    ("XM12", "nfet_01v8", 0.42, 0.15, 1, "pair", (21.1,), 1.2, "fire ENB VSS"),
-    ("XM7", "pfet_01v8", 0.42, 0.15, 1, "mirror", (4.5,), 1.19, "pre EN VDD"),
+    ("XM3", "nfet_01v8_lvt", 8, 0.5, 2, "pair", (8.0, 12.5), 0, "drain_a gate_a common"),
+    ("XM4", "nfet_01v8_lvt", 8, 0.5, 2, "pair", (9.5, 11.0), 0, "drain_b gate_b common"),
+    ("XS1", "nfet_01v8_lvt", 4, 0.15, 1, "pair", (15.5,), 0, "IN CHOP_B gate_a"),
+    ("XS3", "nfet_01v8_lvt", 4, 0.15, 1, "pair", (16.65,), 0, "IN CHOP gate_b"),
+    ("XS2", "nfet_01v8_lvt", 4, 0.15, 1, "pair", (17.8,), 0, "REF CHOP_B gate_b"),
+    ("XS4", "nfet_01v8_lvt", 4, 0.15, 1, "pair", (18.95,), 0, "REF CHOP gate_a"),
+    ("XM9", "nfet_01v8_lvt", 1, 0.15, 1, "pair", (21.1,), 0.55, "fire EN sink"),
+    ("XM12", "nfet_01v8", 0.42, 0.15, 1, "pair", (23.0,), 1.2, "fire ENB VSS"),
     ("DP", "pfet_01v8_lvt", 4, 1, 2, "mirror", (6.5, 20.5), 0, "VDD VDD VDD"),
-    ("XM5", "pfet_01v8_lvt", 4, 1, 2, "mirror", (8.5, 18.5), 0, "diode diode VDD"),
-    ("XM6", "pfet_01v8_lvt", 4, 1, 2, "mirror", (10.5, 16.5), 0, "pre diode VDD"),
+    ("XM5", "pfet_01v8_lvt", 4, 1, 2, "mirror", (8.5, 18.5), 0, "drain_a mirror VDD"),
+    ("XM6", "pfet_01v8_lvt", 4, 1, 2, "mirror", (10.5, 16.5), 0, "drain_b mirror VDD"),
     ("XM8", "pfet_01v8_lvt", 4, 1, 2, "mirror", (12.5, 14.5), 0, "fire pre VDD"),
+    ("XS5P", "pfet_01v8_lvt", 1, 0.35, 1, "mirror", (22.5,), 0.2, "drain_a CHOP mirror"),
+    ("XS8P", "pfet_01v8_lvt", 1, 0.35, 1, "mirror", (23.85,), 0.2, "drain_a CHOP_B pre"),
+    ("XS7P", "pfet_01v8_lvt", 1, 0.35, 1, "mirror", (25.2,), 0.2, "drain_b CHOP pre"),
+    ("XS6P", "pfet_01v8_lvt", 1, 0.35, 1, "mirror", (26.55,), 0.2, "drain_b CHOP_B mirror"),
+    ("XM7", "pfet_01v8", 0.42, 0.15, 1, "mirror", (28.6,), 0.1, "pre EN VDD"),
+    ("XS5N", "nfet_01v8_lvt", 1, 0.15, 1, "mirror", (30.1,), 0.2, "drain_a CHOP_B mirror"),
+    ("XS8N", "nfet_01v8_lvt", 1, 0.15, 1, "mirror", (31.25,), 0.2, "drain_a CHOP pre"),
+    ("XS7N", "nfet_01v8_lvt", 1, 0.15, 1, "mirror", (32.4,), 0.2, "drain_b CHOP_B pre"),
+    ("XS6N", "nfet_01v8_lvt", 1, 0.15, 1, "mirror", (33.55,), 0.2, "drain_b CHOP mirror"),
 ]
 
+# The chopper switches sit in chains, each switch 0.42 um from the next with the facing strips on one net joined
+# in met1. These are turned left for right so that their source faces their left neighbour.
+ZCD_TURNED = {"XS3", "XS4", "XS8P", "XS6P", "XS8N", "XS6N"}
+
 # Each band: bottom of its diffusion, whether it is turned over (gates below), and the height of each met2 bus
-# above that bottom. The chopper's input switches go right of the pair (15.1 to 19.4), and its mirror switches
-# right of the mirror in the same well (22.1 to 27.3).
+# above that bottom. In the mirror band pre runs between the two drains, so that whichever drain the chopper
+# joins to pre has the other one on one side only, and the mirror and fire buses lie above the units, away from
+# the drains, with the strips of those nets reaching up to them.
 ZCD_BANDS = {
     "tail": (1.5, False, {"tail": 8.55, "foot": 8.55, "tail_src": 9.35, "foot_src": 9.35}),
-    "pair": (16.0, False, {"tail": 0.35, "sink": 0.7, "common": 1.15, "fire": 1.45, "diode": 1.95, "pre": 2.75}),
-    "mirror": (23.4, True, {"diode": 0.3, "fire": 0.85, "pre": 1.4}),
+    "pair": (16.0, False, {"tail": 0.35, "sink": 0.7, "common": 1.15, "fire": 1.45, "drain_a": 1.95,
+                           "drain_b": 2.75, "gate_a": 3.2, "gate_b": 3.65}),
+    "mirror": (23.4, True, {"drain_a": 0.3, "pre": 0.9, "drain_b": 1.55, "mirror": 2.25, "fire": 2.85}),
 }
+ZCD_BUS = 0.2  # narrower than the integrator's buses, for less coupling between the drains and pre
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 ZCD_CELLS = [("sky130_fd_sc_hd__tapvpwrvgnd_1", 0.46), ("sky130_fd_sc_hd__o21a_1", 2.76),
              ("sky130_fd_sc_hd__inv_1", 1.38), ("sky130_fd_sc_hd__tapvpwrvgnd_1", 0.46)]
@@ -505,20 +526,25 @@ class Unit:
     """One placed device or finger, with the net of each strip."""
 
     def __init__(self, placed, band, nets):
-        drain, _, source = nets
-        self.placed, self.band = placed, band
+        drain, gate, source = nets
+        self.placed, self.band, self.gate = placed, band, gate
         self.nets = [source if i % 2 == 0 else drain for i in range(len(placed.columns))]
 
 
 def zcd_units(top):
     units = {}
     for name, kind, w, l, fingers, band, places, rise, nets in ZCD_DEVICES:
-        bottom, flip, _ = ZCD_BANDS[band]
+        bottom, flip, levels = ZCD_BANDS[band]
         split = len(places) > 1
-        device = mos(f"zcd_{name.lower()}", w / fingers if split else w, l, 1 if split else fingers,
-                     kind="p" if kind.startswith("p") else "n", lvt=kind.endswith("lvt"), tied=name[0] == "D")
+        fingers = 1 if split else fingers
+        height = snap(w / len(places) / fingers)
+        reach = 0.0
+        if flip:
+            reach = max([0.0] + [levels[net] + 0.2 - rise - height for net in nets.split() if net in levels])
+        device = mos(f"zcd_{name.lower()}", w / len(places), l, fingers, kind="p" if kind.startswith("p") else "n",
+                     lvt=kind.endswith("lvt"), tied=name[0] == "D", reach=snap(reach))
         y = bottom + rise + (device.height if flip else 0)
-        units[name] = [Unit(Placed(top, device, x, y, flip), band, nets.split()) for x in places]
+        units[name] = [Unit(Placed(top, device, x, y, flip, name in ZCD_TURNED), band, nets.split()) for x in places]
     return units
 
 
@@ -528,10 +554,25 @@ def zcd_bus(top, units, band, net, extra=()):
     strips = [column for group in units.values() for unit in group if unit.band == band
               for column, name in zip(unit.placed.columns, unit.nets) if name == net]
     xs = [column.center().x for column in strips] + list(extra)
-    rail = bus(top, bottom + levels[net] - BUS / 2, min(xs) - 0.2, max(xs) + 0.2)
+    y = bottom + levels[net]
+    rail = box(top, "met2", min(xs) - 0.2, y - ZCD_BUS / 2, max(xs) + 0.2, y + ZCD_BUS / 2)
     for column in strips:
         tie(top, column, rail)
     return rail
+
+
+def bridges(top, units):
+    """Join facing strips of neighbouring units that carry the same net. Returns the joints by net."""
+    joints = {}
+    for band in ZCD_BANDS:
+        strips = sorted((column.left, column, name) for group in units.values() for unit in group
+                        if unit.band == band for column, name in zip(unit.placed.columns, unit.nets))
+        for (_, left, net), (_, right, other) in zip(strips, strips[1:]):
+            gap = right.left - left.right
+            if net == other and 0 < gap < 0.5 and left.top > right.bottom and right.top > left.bottom:
+                joints[net] = box(top, "met1", left.left, max(left.bottom, right.bottom), right.right,
+                                  min(left.top, right.top))
+    return joints
 
 
 def riser(top, x, low, high, bottom="met2", top_layer="met2"):
@@ -555,6 +596,7 @@ def stub(top, gate, y):
     x = gate.center().x
     box(top, "met1", x - 0.13, min(gate.center().y, y), x + 0.13, max(gate.center().y, y))
     via(top, "via1", x, y)
+    return x
 
 
 def draw_zcd(kit_gds):
@@ -566,17 +608,17 @@ def draw_zcd(kit_gds):
 
     # N IMPLANT
     # One box over each n band, because the gaps between its devices are narrower than the nsdm spacing.
-    for band, left, right, height in (("tail", "XM1", "XM10", 10.0), ("pair", "XM2D", "XM12", 4.0)):
+    for band, left, right, height in (("tail", "XM1", "XM10", 11.2), ("pair", "XM2D", "XM12", 4.0)):
         bottom = ZCD_BANDS[band][0]
         box(top, "nsdm", first[left].left - MARGIN, bottom - 0.13, first[right].right + MARGIN,
             bottom + height + 0.13)
 
     # SUBSTRATE AND WELL TIES
-    ground = tap(top, "p", -0.5, 0.3, 27.0, 0.8)
-    middle = tap(top, "p", 6.3, 14.5, 21.6, 15.0)
+    ground = tap(top, "p", -0.5, 0.3, 29.3, 0.8)
+    middle = tap(top, "p", 6.3, 14.5, 23.5, 15.0)
     box(top, "met1", 7.3, ground.top - 0.05, 7.6, middle.bottom + 0.05)
-    supply = tap(top, "n", 1.5, 26.1, 28.5, 26.6)
-    box(top, "nwell", 1.0, 22.6, 28.9, 27.0)
+    supply = tap(top, "n", 1.5, 26.6, 29.3, 27.1)
+    box(top, "nwell", 1.0, 22.6, 29.6, 27.5)
     for unit in units["DN"]:
         for column in unit.placed.columns:
             box(top, "met1", column.left, middle.top - 0.05, column.right, column.bottom + 0.01)
@@ -587,12 +629,13 @@ def draw_zcd(kit_gds):
                     box(top, "met1", column.left, column.top - 0.01, column.right, supply.bottom + 0.05)
     label(top, "met1", "VSS", 3.0, ground.center().y)
     label(top, "met1", "VDD", 3.0, supply.center().y)
+    joints = bridges(top, units)
 
     # TAIL AND THRESHOLD SINK
     # Each degeneration resistor has its first head at the top of its left leg, reached in met2 by the source bus
     # of its device, and its last head at the bottom of the right leg, on the substrate tie.
     heads = []
-    for name, w, l, x in (("zcd_xr1", 2.0, 29.52, 0.0), ("zcd_xr11", 1.0, 35.72, 22.3)):
+    for name, w, l, x in (("zcd_xr1", 2.0, 21.09, 0.0), ("zcd_xr11", 1.0, 25.51, 24.9)):
         device = resistor(name, w, l)
         trans = db.DCplxTrans(1, 0, False, x, 1.5)
         top.insert(db.DCellInstArray(device.cell.cell_index(), trans))
@@ -605,35 +648,55 @@ def draw_zcd(kit_gds):
         box(top, "met2", head.x - 0.16, rail.bottom, head.x + 0.16, head.y)
     tail = zcd_bus(top, units, "tail", "tail")
     zcd_bus(top, units, "tail", "foot")
-    gates = first["XM1"].gate, first["XM11"].gate
-    box(top, "met1", gates[0].left, gates[0].bottom, gates[1].right, gates[1].top)
-    label(top, "met1", "NBIAS", gates[1].center().x, gates[1].center().y)
+
+    # XM1's fingers are taller than XM11's, so their gate straps meet in a step between the two.
+    high, low = first["XM1"].gate, first["XM11"].gate
+    step = snap((first["XM1"].right + first["XM11"].left) / 2)
+    box(top, "met1", high.left, high.bottom, step + 0.15, high.top)
+    box(top, "met1", step - 0.15, low.bottom, step + 0.15, high.top)
+    box(top, "met1", step - 0.15, low.bottom, low.right, low.top)
+    label(top, "met1", "NBIAS", low.center().x, low.center().y)
     label(top, "met1", "NCASC", first["XM10"].gate.center().x, first["XM10"].gate.center().y)
 
     # ENABLE SWITCHES AND INPUT PAIR
     riser(top, tail.left + 0.2, tail.center().y, level["pair"]["tail"])
     zcd_bus(top, units, "pair", "tail", extra=[tail.left + 0.2])
     zcd_bus(top, units, "pair", "common")
-    zcd_bus(top, units, "pair", "diode", extra=[units["XM5"][0].placed.columns[1].center().x])
-    pre_x = first["XM8"].right + 0.22
-    zcd_bus(top, units, "pair", "pre", extra=[pre_x])
     drain = first["XM2D"].columns[1]
-    riser(top, drain.center().x, level["pair"]["pre"] + 0.7, supply.center().y, "met1", "met1")
+    riser(top, drain.center().x, ZCD_BANDS["pair"][0] + 3.45, supply.center().y, "met1", "met1")
 
-    inputs = [unit.placed.gate for unit in units["XM3"]]
-    for gate in inputs:
-        via(top, "via1", gate.center().x, gate.center().y)
-    bar = box(top, "met2", inputs[0].center().x - 0.16, inputs[0].center().y - 0.15, inputs[1].center().x + 0.16,
-              inputs[0].center().y + 0.15)
-    references = [unit.placed.gate for unit in units["XM4"]]
-    box(top, "met1", references[0].left, references[0].bottom, references[1].right, references[1].top)
-    label(top, "met2", "IN", inputs[0].center().x, bar.center().y)
-    label(top, "met1", "REF", references[0].center().x, references[0].center().y)
+    # The drains rise to the mirror band at the drain strips of the first XM5 and XM6 units, which lie over
+    # the pair's own drain strips or between them.
+    drain_x = {net: units[name][0].placed.columns[1].center().x for net, name in (("drain_a", "XM5"),
+                                                                                   ("drain_b", "XM6"))}
+    for net, x in drain_x.items():
+        zcd_bus(top, units, "pair", net, extra=[x])
+        riser(top, x, level["pair"][net], level["mirror"][net])
+
+    # INPUT CHOPPER
+    # gate_a comes down from each XM3 gate in met3 and gate_b from the joined XM4 gates in met2, onto the top
+    # two buses of the band, which run right to the switches.
+    outer = [unit.placed.gate.center() for unit in units["XM3"]]
+    for point in outer:
+        riser(top, point.x, level["pair"]["gate_a"], point.y, "met2", "met1")
+    zcd_bus(top, units, "pair", "gate_a", extra=[point.x for point in outer])
+    inner = [unit.placed.gate for unit in units["XM4"]]
+    strap = box(top, "met1", inner[0].left, inner[0].bottom, inner[1].right, inner[1].top)
+    via(top, "via1", strap.center().x, strap.center().y)
+    box(top, "met2", strap.center().x - 0.15, level["pair"]["gate_b"], strap.center().x + 0.15, strap.center().y)
+    zcd_bus(top, units, "pair", "gate_b", extra=[strap.center().x])
+    for net in ("IN", "REF"):
+        label(top, "met1", net, joints[net].center().x, joints[net].center().y)
 
     # THRESHOLD STAGE
     sink = first["XM10"].columns[1]
     zcd_bus(top, units, "pair", "sink", extra=[sink.center().x])
     riser(top, sink.center().x, 6.5, level["pair"]["sink"], "met1")
+
+    # A grounded met1 strip between the input switches and XM9 keeps sink and fire off gate_a. At the trip point
+    # sink follows fire with the whole gain, so a few aF there would read as a large input capacitance.
+    shield = snap((units["XS4"][0].placed.right + first["XM9"].left) / 2)
+    box(top, "met1", shield - 0.15, middle.top - 0.05, shield + 0.15, ZCD_BANDS["pair"][0] + 4.6)
     source = first["XM12"].columns[0]
     box(top, "met1", source.left, middle.top - 0.05, source.right, source.bottom + 0.01)
 
@@ -641,7 +704,8 @@ def draw_zcd(kit_gds):
     # The kit's own cells, read from its GDS, abut in a row on the pair band with a tap cell at each end.
     library = db.Layout()
     library.read(str(kit_gds))
-    x, y = 22.8, ZCD_BANDS["pair"][0]
+    x, y = 24.7, ZCD_BANDS["pair"][0]
+    row_start = x
     places = {}
     for name, width in ZCD_CELLS:
         target = layout.cell(name)
@@ -652,11 +716,10 @@ def draw_zcd(kit_gds):
         places.setdefault(name, x)
         x += width
     latch, enable = places["sky130_fd_sc_hd__o21a_1"], places["sky130_fd_sc_hd__inv_1"]
-    box(top, "met1", source.left, y - 0.24, 22.8, y + 0.24)
-    box(top, "met1", x - 0.1, y + 2.48, x + 0.5, y + 2.96)
-    riser(top, x + 0.3, y + 2.72, supply.center().y, "met1", "met1")
+    box(top, "met1", source.left, y - 0.24, row_start, y + 0.24)
+    riser(top, row_start + 0.23, y + 2.72, supply.center().y, "met1", "met1")
 
-    fire_x = 21.9
+    fire_x = 22.0
     fire = pin(top, latch, y, 2.56, 1.445)
     via(top, "via1", fire.center().x, fire.center().y)
     zcd_bus(top, units, "pair", "fire", extra=[fire_x, fire.center().x])
@@ -667,49 +730,55 @@ def draw_zcd(kit_gds):
     box(top, "met1", output.left, output.bottom, feedback.right, feedback.top)
     label(top, "met1", "OUT", output.center().x + 0.6, output.center().y)
 
-    # ENABLE TRACKS
-    on, off = 21.15, 21.75
+    # CONTROL TRACKS
+    # EN and ENB lie nearest the pair, where the inverter comes up to them, and CHOP and CHOP_B above them.
+    tracks = {"EN": 21.0, "ENB": 21.45, "CHOP": 21.9, "CHOP_B": 22.35}
     ready = pin(top, enable, y, 0.41, 1.195)
     inverse = pin(top, enable, y, 0.95, 1.8)
     via(top, "via1", ready.center().x, ready.center().y)
-    box(top, "met2", ready.center().x - 0.16, ready.center().y, ready.center().x + 0.16, on + 0.15)
+    box(top, "met2", ready.center().x - 0.16, ready.center().y, ready.center().x + 0.16, tracks["EN"] + 0.15)
     via(top, "via1", inverse.center().x, inverse.center().y)
-    riser(top, inverse.center().x, inverse.center().y, off)
-    enabled = [first[name].gate for name in ("XM2", "XM7", "XM9")]
-    disabled = [first[name].gate for name in ("XM2D", "XM12")]
-    for gate in enabled:
-        stub(top, gate, on)
-    for gate in disabled:
-        stub(top, gate, off)
-    box(top, "met2", enabled[0].center().x - 0.2, on - 0.15, ready.center().x + 0.16, on + 0.15)
-    box(top, "met2", disabled[0].center().x - 0.2, off - 0.15, inverse.center().x + 0.2, off + 0.15)
-    label(top, "met2", "EN", enabled[0].center().x + 0.6, on)
+    riser(top, inverse.center().x, inverse.center().y, tracks["ENB"])
+    reached = {"EN": [ready.center().x], "ENB": [inverse.center().x], "CHOP": [], "CHOP_B": []}
+    for group in units.values():
+        for unit in group:
+            if unit.gate in tracks:
+                reached[unit.gate].append(stub(top, unit.placed.gate, tracks[unit.gate]))
+    for net, y_track in tracks.items():
+        xs = reached[net]
+        box(top, "met2", min(xs) - 0.2, y_track - 0.15, max(xs) + 0.2, y_track + 0.15)
+        if net != "ENB":
+            label(top, "met2", net, min(xs) + 0.6, y_track)
 
     # MIRROR
-    # The diode gates on either side of XM8 meet on a met2 bar below the row, where the diode riser from the pair
-    # stops on its way to the drain bus. The pre riser stops on XM8's joined gates in the same way.
+    # The mirror gates on either side of XM8 meet the switches' mirror bus in met4, which runs just below the row
+    # and climbs at the far end of the PMOS switches. pre rises in met3 from between the XM8 units to its bus.
     sides = [units["XM5"][0], units["XM6"][0]], [units["XM6"][1], units["XM5"][1]]
     straps = []
     for side in sides:
         left, right = side[0].placed.gate, side[1].placed.gate
         straps.append(box(top, "met1", left.left, left.bottom, right.right, right.top))
     gate_y = straps[0].center().y
-    bar_y = gate_y - 0.7
-    for strap in straps:
-        x = strap.center().x
+    ends = [straps[0].left + 0.4, straps[1].center().x]
+    for x in ends:
         via(top, "via1", x, gate_y)
-        box(top, "met2", x - 0.16, bar_y, x + 0.16, gate_y)
-    diode_x = units["XM5"][0].placed.columns[1].center().x
-    box(top, "met2", diode_x - 0.2, bar_y - 0.15, straps[1].center().x + 0.16, bar_y + 0.15)
-    riser(top, diode_x, level["pair"]["diode"], level["mirror"]["diode"])
-    stack(top, diode_x, bar_y, "met3")
-    zcd_bus(top, units, "mirror", "diode")
+        via(top, "via2", x, gate_y)
+        via(top, "via3", x, gate_y)
+    mirror = zcd_bus(top, units, "mirror", "mirror")
+    switch = units["XS6P"][0].placed
+    mirror_x = max(switch.columns, key=lambda column: column.left).center().x
+    via(top, "via2", mirror_x, mirror.center().y)
+    via(top, "via3", mirror_x, mirror.center().y)
+    box(top, "met4", mirror_x - 0.2, gate_y - 0.2, mirror_x + 0.2, mirror.center().y)
+    box(top, "met4", ends[0] - 0.2, gate_y - 0.2, mirror_x + 0.2, gate_y + 0.2)
+
     thresholds = [unit.placed.gate for unit in units["XM8"]]
     box(top, "met1", thresholds[0].left, thresholds[0].bottom, thresholds[1].right, thresholds[1].top)
-    riser(top, pre_x, level["pair"]["pre"], level["mirror"]["pre"])
-    via(top, "via1", pre_x, gate_y)
-    stack(top, pre_x, gate_y, "met3")
+    pre_x = snap((first["XM8"].right + units["XM8"][1].placed.left) / 2)
+    riser(top, pre_x, gate_y, level["mirror"]["pre"], "met1")
     zcd_bus(top, units, "mirror", "pre", extra=[pre_x])
+    for net, x in drain_x.items():
+        zcd_bus(top, units, "mirror", net, extra=[x])
     zcd_bus(top, units, "mirror", "fire", extra=[fire_x])
     riser(top, fire_x, level["pair"]["fire"], level["mirror"]["fire"])
     return top

@@ -48,7 +48,7 @@ def test_detector_table_matches_the_schematic():
     schematic = {}
     for line in (ROOT / "cells/obelus_zcd.spice").read_text().splitlines():
         fields = line.split()
-        if fields and fields[0].startswith("XM"):
+        if fields and fields[0].startswith(("XM", "XS")):
             sizes = dict(field.split("=") for field in fields[6:] if "=" in field)
             kind = fields[5].removeprefix("sky130_fd_pr__")
             schematic[fields[0]] = (kind, float(sizes["w"]), float(sizes["l"]), " ".join(fields[1:4]))

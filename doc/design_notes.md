@@ -190,78 +190,122 @@ is 0.46 nA on the extraction against 0.85 nA on the schematic, which still gives
 
 ## Layout of the detector
 
-`scripts/layout.py --cell obelus_zcd` draws the detector into `build/gds/obelus_zcd.gds` (29.5 by 26.8 um,
-792 um2). The devices come from the table `ZCD_DEVICES`, one row a device with its kit name, W, L, fingers, band,
-the x of each unit and the drain, gate and source nets, and every strip is tied to the met2 bus of its net in
-its band. Three bands are stacked:
+`scripts/layout.py --cell obelus_zcd` draws the detector with its chopper into `build/gds/obelus_zcd.gds` (35.3 by
+27.3 um, 963 um2). The devices come from the table `ZCD_DEVICES`, one row a device with its kit name, W, L,
+fingers, band, the x of each unit, the rise of its diffusion and the drain, gate and source nets. Every strip is
+tied to the met2 bus of its net in its band, and the detector's buses are 0.2 um wide. Three bands are stacked:
 
-- The tail band holds XM1 (four fingers of 10/1), XM11 (three of 10/1) and XM10 between the two degeneration
+- The tail band holds XM1 (five fingers of 11.2/1), XM11 (four of 10.5/1) and XM10 between the two degeneration
   resistors. Each res_high_po is folded into three legs, with its first head reached by the source bus in met2
-  and its last head on the substrate tie along the bottom edge.
+  and its last head on the substrate tie along the bottom edge. The gate straps of XM1 and XM11 sit at different
+  heights and meet in a met1 step between the two devices.
 - The pair band holds XM2D and XM2 on the left, the input pair as D A B B A D (4/0.5 units, tied dummies on VSS),
-  XM9 and XM12 on the right, and the kit cells (tap, o21a_1, inv_1, tap) abutted at the right end.
-- The mirror band lies in one n-well, turned over so that its gates face the pair. XM5, XM6 and XM8 are 2/1
-  units in the order D A B C C B A D, so the mirror and the threshold device share one centroid, and XM7 sits at
-  the left end.
+  the four input switches beside the pair, XM9 and XM12, and the kit cells (tap, o21a_1, inv_1, tap) abutted at
+  the right end.
+- The mirror band lies turned over so that its gates face the pair. XM5, XM6 and XM8 are 2/1 units in the order
+  D A B C C B A D, so the mirror and the threshold device share one centroid. The PMOS mirror switches and XM7
+  follow in the same n-well, and the NMOS mirror switches sit just beyond the well's edge.
 
-A p-tap strip runs between the tail and pair bands, and an n-tap strip along the top carries VDD. The pair's
-drains reach the mirror through met3 risers, EN and ENB run in met2 between the pair and the mirror, and every
-gate drops onto them with a met1 stub. IN joins the outer units of the pair in a met2 bar over the joined REF
-gates.
+Each group of four switches is a chain, with 0.42 um between neighbours and the facing strips of one net joined
+in met1. Switches named in `ZCD_TURNED` are placed turned left for right, so that their source faces their left
+neighbour. The input chain reads gate_a, IN, gate_b, REF, gate_a from left to right, so IN and REF are each one
+joined strip. Both mirror chains read mirror, drain_a, pre, drain_b, mirror, which puts the static mirror net at
+the far ends of the buses.
 
-Room is left for the chopper: 15.1 to 19.4 um in the pair band, beside the pair, for the four input switches, and
-22.1 to 27.3 um in the mirror band's well for the switches of the mirror. A switch is one more row of the table,
-with its band, x and nets. A 6 um switch goes in as two 3 um fingers so that it spans the pair band's buses, and
-each new net needs a bus height in `ZCD_BANDS`. CHOP and CHOP_B would get met2 tracks beside EN and ENB. A
-larger tail needs the x of XM11, XM10 and XR11 moved right, and the tap and the kit cells with them.
+gate_a comes down from the two XM3 gates in met3 risers and gate_b from the joined XM4 gates in met2, onto the top
+two buses of the pair band. The drains rise to the mirror band in met3 at the drain strips of the first XM5 and
+XM6 units. There the buses run, from the bottom, drain_a, pre, drain_b, mirror and fire. pre lies between the two
+drains, so the drain that the chopper joins to pre has the other drain on one side only, and fire and the mirror
+sit above the units, where the strips of XM8 and of the switches reach up to them. The mirror gates on both sides
+of XM8 meet the mirror bus in met4, which runs just below the row. EN, ENB, CHOP and CHOP_B run in met2 between the
+pair and the mirror, in that order from the bottom, and every gate drops onto its track with a met1 stub. A
+grounded met1 strip stands between the input switches and XM9.
+
+| port | layer | place |
+|---|---|---|
+| IN, REF | met1 | joined strips of the input chain |
+| EN, CHOP, CHOP_B | met2 | control tracks |
+| NBIAS, NCASC | met1 | gate straps of XM11 and XM10 |
+| ARM, OUT | met1 | pins of the o21a_1 |
+| VDD, VSS | met1 | n-tap strip at the top, p-tap strip at the bottom |
 
 Wiring capacitance from the extraction (Magic, capacitance only):
 
 | net | to VSS | in all |
 |---|---|---|
-| IN | 0.77 fF | 2.58 fF |
-| REF | 0.63 fF | 1.90 fF |
-| pre | 1.12 fF | 9.38 fF |
-| diode | 1.50 fF | 11.05 fF |
-| fire | 0.98 fF | 5.73 fF |
-| common | 1.32 fF | 7.16 fF |
-| tail | 1.31 fF | 9.36 fF |
+| IN | 0.17 fF | 1.99 fF |
+| REF | 0.17 fF | 1.95 fF |
+| pre | 0.46 fF | 7.81 fF |
+| drain_a | 0.95 fF | 11.19 fF |
+| drain_b | 0.49 fF | 10.87 fF |
+| mirror | 2.20 fF | 10.78 fF |
+| gate_a | 2.02 fF | 7.24 fF |
+| gate_b | 0.95 fF | 5.42 fF |
+| fire | 1.11 fF | 6.06 fF |
 
-The whole cell comes to 86.8 fF. The detector bench on the extraction, with `signoff/obelus.toml` (bench
-inverters from their schematic):
+The whole cell comes to 126.0 fF. With CHOP low the chopper joins pre to drain_b, and that node carries 14.6 fF
+of wiring, against 9.4 fF on pre before the chopper. Its largest parts are 3.5 fF to VDD, 2.1 fF to drain_a,
+2.0 fF to the mirror and 1.8 fF to common. The buses out to the switch chains add about 20 um of met2 to each of
+the four nets. The detector bench on the extraction, with `signoff/obelus.toml` (bench
+inverters from their schematic, CHOP low):
 
 | figure | tt, 1.8 V, 27 C | ss, 1.62 V, -40 C | ff, 1.98 V, 125 C |
 |---|---|---|---|
-| t_d, schematic | 7.35 ns | 7.74 ns | 7.45 ns |
-| t_d, extraction | 8.89 ns | 9.84 ns | 8.83 ns |
-| delta, schematic | 25.0 mV | 26.3 mV | 25.3 mV |
-| delta, extraction | 30.2 mV | 33.4 mV | 29.9 mV |
+| t_d, schematic | 7.65 ns | 8.36 ns | 7.47 ns |
+| t_d, extraction | 9.81 ns | 11.17 ns | 9.25 ns |
+| delta, schematic | 26.0 mV | 28.4 mV | 25.4 mV |
+| delta, extraction | 33.3 mV | 38.0 mV | 31.4 mV |
+| input capacitance, schematic | 22.4 fF | 26.9 fF | 23.9 fF |
+| input capacitance, extraction | 106 fF | 74 fF | 88 fF |
 
-The extra delay comes from the wiring on pre. With every wiring capacitor removed, the extraction reads
-t_d = 7.36 ns and delta = 25.0 mV at tt, so splitting the pair and the mirror into units changes nothing by
-itself. Removing only the capacitors on pre and fire gives 7.39 ns. Of the 9.4 fF on pre, 2.8 fF goes to VDD,
-1.8 fF to common and 1.8 fF to diode. They come from the drain strips of XM4 and XM6 beside their neighbours'
-source strips, and from the pre and diode buses, which both straddle the centroid.
+With CHOP high the extraction reads within 0.05 ns of these delays. At tt, removing every wiring capacitor on
+pre takes 0.73 ns off t_d, on drain_b 1.01 ns, and on pre, drain_a, drain_b and the mirror together 1.89 ns.
+The remaining 0.27 ns comes from the wiring on the other nets. The charge that a CHOP rise puts into IN grows from 5.7 fC on the
+schematic to 8.4 fC at tt.
 
-The modulator's model bench at tt reads 10.78 bit with the extracted detector against 10.67 on its schematic,
-because the longer delay narrows the detector's noise band. At ss the preset bench reads a margin of 274.3 mV and
-a slack of 163.1 ns with the extracted detector, against 282.0 mV and 160.3 ns on its schematic. With the
-preset fault planted it reads 3.9 mV there, so the fault is still caught.
-`signoff/obelus_zcd.toml` bounds t_d at 12 ns at the three corners, on the extraction alone. There, the bench's
-own kit inverters are simulated from their extraction too, and t_d reads 8.91, 9.60 and 8.62 ns.
+The input capacitance is measured at the trip point, where fire and sink move with the whole gain of the
+detector. The 0.06 fF from fire and sink to IN, REF, gate_a and gate_b reads as about 100 fF there, and the
+extraction reads 2.6 fF without it. A full swing of fire moves about 0.1 fC through it, which is small next to
+the chopper's own charge.
+
+The modulator's model bench at tt reads 10.77 bit with this extraction, against 10.78 bit with the unchopped
+one. The preset bench has not been rerun on the chopped layout. On the unchopped one it read a margin of
+274.3 mV at ss, and 3.9 mV with the preset fault planted.
+`signoff/obelus_zcd.toml` bounds t_d at 12 ns at the three corners, on the extraction alone. There, the bench's own
+kit inverters are simulated from their extraction too, and t_d reads 9.82, 11.19 and 9.26 ns, so the worst
+corner has 0.8 ns left under the bound.
+
+These failures came up while drawing the detector:
 
 - **Implant gaps inside a band.** KLayout's deck reported nsdm.1 twice: the n implants of XM1 and XM11 were
   0.35 um apart and those of XM9 and XM12 0.07 um, against 0.38 um. Fix: one nsdm box over each n band.
 - **Tap strip beside a resistor.** The p-tap strip between the bands ended 0.4 um from XR11, which broke poly.9
   in Magic (0.48 um from diffusion to a poly resistor) and psdm.1 in KLayout. Fix: the strip ends 0.7 um short of
-  the resistor, and XM12's source and the kit cells' VGND reach it in met1.
+  the resistor, and XM12's source and the kit cells' VGND reach it in met1. The shorter XR11 no longer reaches
+  the strip.
 - **XM7 off the pre bus.** Moving the pre bus of the mirror band to its top left XM7's short diffusion below it,
-  and LVS reported pre split in two. Fix: XM7's rise in the table follows the bus, and LVS matched again.
+  and LVS reported pre split in two. Fix: XM7's rise in the table follows the bus, and LVS matched again. Strips
+  in the mirror band now reach their highest bus by themselves.
 - **Pre riser over the IN bar.** The first pre riser crossed the end of the IN bar in met3, which gave 0.23 fF
   from IN to pre. Pre moves with IN at about 50 times its swing, so the bench read 3.2 fF of input capacitance
-  against 9.2 fF on the schematic. Fix: the riser moved to the gap between the two XM8 units, which left 0.18 fF
-  and 5.8 fF. Reordering the mirror band's buses so that pre lies farthest from diode changed t_d by less than
-  0.01 ns, so the wiring on pre was left as drawn.
+  against 9.2 fF on the schematic. Fix: the riser moved to the gap between the two XM8 units.
+- **Joints across bands.** The first joining of neighbouring strips sorted the strips of all bands together, so
+  strips of other bands came between the switches and no joint was drawn. Fix: the joints are found band by band.
+- **ENB labelled.** Every control track was labelled, and the port test failed on ENB, which is internal. Fix:
+  ENB has no label.
+- **Two stubs on one x.** XM12's gate and the first PMOS switch's gate had their stubs at the same x, with the
+  vias on ENB and CHOP 0.11 um apart (m1.2). Fix: XM12 moved 0.4 um right.
+- **Supply riser at the end of the row.** The riser from the kit cells' VPWR at the right end of the row came
+  0.26 um from the ENB riser (m3.2) and 0.125 um from XM7's VDD strip (met1.2). Fix: it rises from the left
+  tap cell.
+- **Implant gap to the kit cells.** With the row 1.0 um closer to XM12, the band's nsdm box came 0.2 um from the
+  tap cell's (nsdm.1). Fix: the row starts 0.97 um after XM12, as it did before.
+- **Sink beside gate_a.** The first cut put XM9 0.42 um from the last input switch, with 0.11 fF from sink to
+  gate_a, and the bench read 361 fF of input capacitance. Fix: XM9 and XM12 moved 1.0 um right and a grounded
+  met1 strip stands between, which left 106 fF.
+- **Fire between the drains.** The first cut ran the fire bus of the mirror band between the two drain buses,
+  with 1.2 fF from fire to each drain, and pre next to drain_a. It read t_d = 10.28 ns at tt. Fix: fire and the
+  mirror above the units, 0.2 um buses and pre between the drains, which gave 9.81 ns.
 
 ## Ramp source and kI units
 
