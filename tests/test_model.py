@@ -109,6 +109,17 @@ def test_controls_are_timed_static_or_held_in_one_chop_state():
     assert "ramp1" not in table and "stop1" not in table
 
 
+def test_the_first_detector_is_chopped_by_the_controller_and_the_second_held():
+    text = (modbench.ROOT / "cells" / "obelus_zcd.spice").read_text()
+    ports = [word.lower() for word in text.split("\n", 1)[0].split()[2:]]
+    instances = model.top_instances()
+    first = instances["xzcd1"][1:-1]
+    second = instances["xzcd2"][1:-1]
+    chop = [first[ports.index(name)] for name in ("chop", "chop_b")]
+    assert set(chop) <= set(instances["xph"][1:-1])
+    assert [second[ports.index(name)] for name in ("chop", "chop_b")] == ["vss", "vdd"]
+
+
 def test_an_unknown_control_net_fails_with_its_name():
     with pytest.raises(modbench.BenchError, match="trim_code"):
         model.drives(instances_with("trim_code"))

@@ -281,3 +281,71 @@ A large overshoot needs an offset that is quiet in band and follows it within 0.
 take the offset from a charge (a MIM ratio with a reference step sampled while the detector is idle) or
 from a chopped current, or stop the ramp in two steps so that the fine slope, and with it the overshoot, is
 small.
+
+## Chopped fast detector, third resolution attempt
+
+We kept the fast detector and chopped its input pair and its PMOS mirror at fs/8, as in Li et al., Section III,
+so that their offset and 1/f noise move to 128 kHz, where the sinc3 decimator at OSR 128 has a notch. Four
+nfet_01v8_lvt switches (4/0.15) put IN and REF on the two gates in either order. Four transmission gates
+(nfet_01v8_lvt 1/0.15 with pfet_01v8_lvt 1/0.35) join the mirror gate to the drain that IN drives and give the
+other drain to the threshold stage. IN therefore always drives the diode side, so the kickback stays as it was
+and IN falling through REF fires OUT in both states. The tail, the threshold stage, the latch, the steering of
+the tail to VDD while off and VTH are unchanged, except that the tail and the threshold sink are 1.4 times larger.
+The second detector is the same cell with CHOP at VSS and CHOP_B at VDD.
+
+CHOP1 comes from obelus_phases. A two-bit Johnson counter on the falling edge of the slot counter's last bit
+steps at the start of every s7, and CHOP1 toggles on every fourth step, so each state lasts four cycles. In s7 the
+first detector is off and X is held at VCM, so RS_B is tied to VCM through Rs and the charge of the toggle
+leaves it before the next transfer. The first toggle after reset comes in s7 of cycle 3.
+
+| figure | tt | ss_1v62_m40 | ff_1v98_125 | run |
+|---|---|---|---|---|
+| t_d, CHOP low (high) | 7.65 (7.59) ns | 8.36 (8.36) ns | 7.47 (7.45) ns | `build/zcd-*` |
+| delta, CHOP low (high) | 26.0 (25.9) mV | 28.4 (28.4) mV | 25.4 (25.3) mV | `build/zcd-*` |
+| t_d of the unchopped detector, same bench | 7.30 ns | 7.60 ns | 7.35 ns | |
+| tail current while active | 30.3 uA | 31.6 uA | 29.0 uA | `build/zcd-*` |
+| white density (unchopped) | 15.6 (16.8) nV/rtHz | 14.9 (13.9) nV/rtHz | 20.1 (22.1) nV/rtHz | spectrum of the `zcd` noise run, fitted as W^2 + K/f |
+| 1/f at 1 kHz, one state | 140 nV/rtHz | 132 nV/rtHz | 156 nV/rtHz | same |
+| 1/f corner, one state | 80 kHz | 78 kHz | 60 kHz | same |
+| input noise a decision, band | 131 uV, 65 MHz | 117 uV, 60 MHz | 168 uV, 67 MHz | `build/zcd-*` |
+| input capacitance | 22 fF | 27 fF | 24 fF | `build/zcd-*` |
+| resolution (present model) | 10.72 bit | 10.87 bit | 10.45 bit | `build/model-*` |
+| nonlinearity | 0.026 % | 0.033 % | 0.038 % | `build/model-*` |
+| gain error | -1.79 % | -0.29 % | -3.36 % | `build/model-*` |
+
+The `.noise` run holds one state, so its 1/f is the unchopped one. The present model still counts that 1/f as
+white noise a decision, which is why its resolution barely moves (10.67, 10.86 and 10.37 bit before). The
+white density falls by the square root of the tail current at tt and ff. At ss the input switches, whose
+on-resistance is highest there, add about as much as the larger tail removes.
+
+The slot controller passes its bench at ss_1v62_m40 with no error or glitch (`build/phases-ss_1v62_m40`). The
+preset bench there reads a start margin of 295 mV and a slack of 166 ns (`build/preset-ss_1v62_m40`). The
+transient at tt reads a mean of 0.7008 at 2.5 kOhm and 195.3 uW (`build/tran-tt`, 32 CPU-minutes), 32.5 uW more
+than before, from the larger tails of both detectors.
+
+We read a 12-cycle run of the whole modulator at ss_1v62_m40 and 4.5 kOhm with a 0.2 ns step ceiling. The first
+detector fired 8.48 ns after Z1 crossed VTH with CHOP low and 8.51 ns with CHOP high (spread under 0.02 ns in
+each state), with no early or missed decision there or in a 24-cycle run at the usual step. The toggle moves Z1
+by +5.4 or -5.5 mV for about 0.3 ns, while O1 follows through Cf. Z1 is back within 0.1 mV of VCM after 5 ns
+and within 10 uV after 30 ns. Across s7 the state O1 - Z1 moves by -55.4 uV in the toggle cycles and by -55.2 uV
+in the others, and the charge that leaves Z1 through Rs in s7 differs by 0.02 fC, the same in every toggle.
+
+- **Mirror chopper slows the detector.** The transmission gates load both drains of the pair, and t_d rose from
+  7.30 to 8.44 ns at tt (8.91 at ss). Delta rose by 3.9 mV, an offset of about 0.017 in the mean at 2.5 kOhm
+  that VTH would have had to take back. Wider gates were slower (9.3 ns with 2 um devices), and gates of 0.42 um still
+  gave 7.97, 8.51 and 7.96 ns. A 2/0.5 mirror with a 2/0.5 threshold device gave 5.85 ns, but its systematic
+  offset moved from 0.46 mV at tt to 1.79 mV at ff. Fix: 1 um gates and 1.4 times the tail current, which
+  also lowers the white noise. Power allows it.
+- **Threshold stage left at its old current.** With the tail alone raised (1.27 times), the threshold stage sank
+  10 uA against 14 uA in the mirror, and the trip moved to 0.88 mV at tt and 1.52 mV at ff. Fix: the threshold
+  sink is scaled with the tail.
+- **Detector delay read in steps.** With the bench's 0.5 ns step ceiling the latch output crosses in one step, so
+  t_d came out in steps of about 0.5 ns and hid the differences between sizes. A 0.1 ns ceiling stops with
+  "timestep too small" at the last ARM edge at tt and ff. Fix: a 0.2 ns ceiling, which runs at every corner.
+- **Noise plots renamed.** ngspice numbers its plots across analyses, so a second transient and dc run before the
+  noise run renamed noise1 and noise2, which the budget's spectrum reader names. Fix: the state with CHOP high
+  runs after the noise run.
+
+Delta now moves more over the corners than before: +2.4 mV at ss and -0.6 mV at ff against tt (+1.0 and +0.1
+before). The chopper alone gave +1.6 mV at ss, and the larger tail adds the rest. That move counts in the trim
+drift at ss, where the unchopped design read +2.36 % of range.
