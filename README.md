@@ -33,7 +33,7 @@ virtual ground Z1, so no switch resistance is read as sensor resistance.
 |---|---|---|
 | obelus_bias | cells/obelus_bias.spice | bias of the degenerated 5 uA unit (NBIAS, NCASC), PMOS copy of kI into VCM through the threshold resistor (VTH), res_high_po divider with VCM, VS2, VDAC_HI, VDAC_LO and their MIM decoupling |
 | obelus_int1 | cells/obelus_int1.spice | four degenerated 60/6 units steered below their cascodes into O1 or a dump, one-unit kI sink at VREF, preset of O1, Cs and Cf of 5 pF, B and X switches; drawn by scripts/layout.py |
-| obelus_zcd | cells/obelus_zcd.spice | LVT preamplifier into a threshold stage and a latch held until ARM falls |
+| obelus_zcd | cells/obelus_zcd.spice | LVT preamplifier, its pair and mirror chopped by CHOP, into a threshold stage and a latch held until ARM falls |
 | obelus_int2 | cells/obelus_int2.spice | Cs2 of 0.2 pF sampling O1 against VS2, Cf2 of 0.8 pF, half-unit ramp, DAC switches to VDAC_HI and VDAC_LO |
 | obelus_quant | cells/obelus_quant.spice | StrongARM latch with an SR latch |
 | obelus_phases | cells/obelus_phases.spice | slot counter, half-slot copies, slot decoding with break-before-make, BIT and Y1 registers |
@@ -91,9 +91,9 @@ reltol 1e-4 with a 1 ns step ceiling, because the default tolerance moved the 2.
 | figure | tt | ss, 1.62 V, -40 C | ff, 1.98 V, 125 C | run |
 |---|---|---|---|---|
 | sampling gain G (extracted obelus_int1) | 0.861 | 0.869 | 0.851 | `gain` |
-| detector delay t_d | 7.35 ns | 7.74 ns | 7.45 ns | `zcd` |
-| overshoot delta | 25.0 mV | 26.3 mV | 25.3 mV | `zcd` |
-| detector tail current while active | 22.0 uA | 22.7 uA | 21.1 uA | `zcd` |
+| detector delay t_d, chopper in either state | 7.65 ns | 8.36 ns | 7.47 ns | `zcd` |
+| overshoot delta | 26.0 mV | 28.4 mV | 25.4 mV | `zcd` |
+| detector tail current while active | 30.3 uA | 31.6 uA | 29.0 uA | `zcd` |
 | VCM | 0.882 V | 0.794 V | 0.973 V | `bias` |
 | kI * Rref, unloaded | 125.0 mV | 125.0 mV | 125.1 mV | `bias` |
 | least stack headroom (Vds - Vdsat) | 19.6 mV | 12.5 mV | 7.6 mV | `bias` |

@@ -313,6 +313,12 @@ leaves it before the next transfer. The first toggle after reset comes in s7 of 
 | nonlinearity | 0.026 % | 0.033 % | 0.038 % | `build/model-*` |
 | gain error | -1.79 % | -0.29 % | -3.36 % | `build/model-*` |
 
+The budget bench at ff_1v98_125 (`build/budget-ff_1v98_125`) splits the output noise into detector 1/f 14.2 uV,
+detector white 10.8 uV (164 uV a decision, 11.8 and 181 before), ramp source 6.3, sensor 5.3, VCM 4.2 and
+kT/Cs 2.3 uV, 20.2 uV in all against 4.8 uV for 12.0 bits. Its detector check agrees within 0.3 %. The budget
+still counts the detector's 1/f unchopped. Without it the total would be 14.4 uV, about 10.4 bits, with the
+white term the largest.
+
 The `.noise` run holds one state, so its 1/f is the unchopped one. The present model still counts that 1/f as
 white noise a decision, which is why its resolution barely moves (10.67, 10.86 and 10.37 bit before). The
 white density falls by the square root of the tail current at tt and ff. At ss the input switches, whose
@@ -347,5 +353,10 @@ in the others, and the charge that leaves Z1 through Rs in s7 differs by 0.02 fC
   runs after the noise run.
 
 Delta now moves more over the corners than before: +2.4 mV at ss and -0.6 mV at ff against tt (+1.0 and +0.1
-before). The chopper alone gave +1.6 mV at ss, and the larger tail adds the rest. That move counts in the trim
-drift at ss, where the unchopped design read +2.36 % of range.
+before). The chopper alone gave +1.6 mV at ss, and the larger tail adds the rest. At ss the larger overshoot
+lowers the reading, against a drift that raised it, and the trim bench now reads -0.002 % of range there
+(+2.36 % before; `build/trim-ss_1v62_m40`, 88 CPU-minutes). That is a cancellation, not tracking. At ff the
+smaller overshoot raises the reading, and the drift is +0.66 % of range (+0.11 % before;
+`build/trim-ff_1v98_125`, 69 CPU-minutes). The trim and
+transient windows hold whole chopper periods (32 and 64 cycles from cycle 16), so a chopped offset averages out
+of the trim readings and, up to the weights of the triangular window, out of the mean.
