@@ -304,7 +304,7 @@ leaves it before the next transfer. The first toggle after reset comes in s7 of 
 | delta, CHOP low (high) | 26.0 (25.9) mV | 28.4 (28.4) mV | 25.4 (25.3) mV | `build/zcd-*` |
 | t_d of the unchopped detector, same bench | 7.30 ns | 7.60 ns | 7.35 ns | |
 | tail current while active | 30.3 uA | 31.6 uA | 29.0 uA | `build/zcd-*` |
-| white density (unchopped) | 15.6 (16.8) nV/rtHz | 14.9 (13.9) nV/rtHz | 20.1 (22.1) nV/rtHz | spectrum of the `zcd` noise run, fitted as W^2 + K/f |
+| white density (unchopped detector) | 15.6 (16.8) nV/rtHz | 14.9 (13.9) nV/rtHz | 20.1 (22.1) nV/rtHz | spectrum of the `zcd` noise run, fitted as W^2 + K/f |
 | 1/f at 1 kHz, one state | 140 nV/rtHz | 132 nV/rtHz | 156 nV/rtHz | same |
 | 1/f corner, one state | 80 kHz | 78 kHz | 60 kHz | same |
 | input noise a decision, band | 131 uV, 65 MHz | 117 uV, 60 MHz | 168 uV, 67 MHz | `build/zcd-*` |
