@@ -33,7 +33,7 @@ virtual ground Z1, so no switch resistance is read as sensor resistance.
 |---|---|---|
 | obelus_bias | cells/obelus_bias.spice | bias of the degenerated 5 uA unit (NBIAS, NCASC), PMOS copy of kI into VCM through the threshold resistor (VTH), res_high_po divider with VCM, VS2, VDAC_HI, VDAC_LO and their MIM decoupling |
 | obelus_int1 | cells/obelus_int1.spice | four degenerated 60/6 units steered below their cascodes into O1 or a dump, one-unit kI sink at VREF, preset of O1, Cs and Cf of 5 pF, B and X switches; drawn by scripts/layout.py |
-| obelus_zcd | cells/obelus_zcd.spice | LVT preamplifier into a threshold stage and a latch held until ARM falls; drawn by scripts/layout.py |
+| obelus_zcd | cells/obelus_zcd.spice | LVT preamplifier, its pair and mirror chopped by CHOP, into a threshold stage and a latch held until ARM falls; drawn by scripts/layout.py |
 | obelus_int2 | cells/obelus_int2.spice | Cs2 of 0.2 pF sampling O1 against VS2, Cf2 of 0.8 pF, half-unit ramp, DAC switches to VDAC_HI and VDAC_LO |
 | obelus_quant | cells/obelus_quant.spice | StrongARM latch with an SR latch |
 | obelus_phases | cells/obelus_phases.spice | slot counter, half-slot copies, slot decoding with break-before-make, BIT and Y1 registers |
@@ -94,9 +94,9 @@ reltol 1e-4 with a 1 ns step ceiling, because the default tolerance moved the 2.
 | figure | tt | ss, 1.62 V, -40 C | ff, 1.98 V, 125 C | run |
 |---|---|---|---|---|
 | sampling gain G (extracted obelus_int1) | 0.861 | 0.869 | 0.851 | `gain` |
-| detector delay t_d (extracted obelus_zcd) | 8.89 ns | 9.84 ns | 8.83 ns | `zcd` |
-| overshoot delta (extracted obelus_zcd) | 30.2 mV | 33.4 mV | 29.9 mV | `zcd` |
-| detector tail current while active | 21.9 uA | 22.5 uA | 21.0 uA | `zcd` |
+| detector delay t_d (extracted obelus_zcd, CHOP low) | 9.81 ns | 11.17 ns | 9.25 ns | `zcd` |
+| overshoot delta (extracted obelus_zcd, CHOP low) | 33.3 mV | 38.0 mV | 31.4 mV | `zcd` |
+| detector tail current while active | 30.3 uA | 31.6 uA | 29.0 uA | `zcd` |
 | VCM | 0.882 V | 0.794 V | 0.973 V | `bias` |
 | kI * Rref, unloaded | 125.0 mV | 125.0 mV | 125.1 mV | `bias` |
 | least stack headroom (Vds - Vdsat) | 19.6 mV | 12.5 mV | 7.6 mV | `bias` |
