@@ -250,3 +250,61 @@ given.
      - Dropped from the pending list. The bias loop has the start-up row: ``startup`` ramps the supply from
        0 V in 1 us and in 100 us and reads 10.3, 12.4 and 7.6 us at tt, ss and ff with 20 pF on NBIAS.
      - ``startup``
+
+Review of the chopped first detector
+------------------------------------
+
+The chopped detector was reviewed on its schematic before it was drawn, by a reviewer who had no part in it and
+worked from the netlist, the budget and its own runs (``zcd``, ``phases``, ``model`` and ``budget`` at the three
+corners, ``tran`` at tt, ``trim`` at ss_1v62_m40, and hand decks for the toggle charge, the clamp of the input
+switches, leakage and .noise at ``fire``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The detector's noise band is far too wide: 15.6, 14.9 and 20.1 nV/rtHz over 65, 60 and 67 MHz at tt,
+       ss and ff give 126, 115 and 164 uV a decision (10.75 uV at the output at ff), and the same band carries
+       the sensor (5.1 uV) and the ramp source (6.8 uV). Each of the three alone is above the 4.9 uV that
+       12 bits allows. More tail current cannot close it (4 times in rms needs about 18 times the current).
+     - serious
+     - Not fixed. A band near 10 MHz needs t_d near 50 ns and a trip offset of the same size as its overshoot
+       that is quiet in band and follows it over the corners. The first redesign attempt made that offset
+       from a current and lost to its noise and drift. The resolution row stays unmet after three recorded
+       attempts, with its best figure in ``signoff/pending``.
+     - ``model`` (resolution_bits), ``make budget``
+   * - 2
+     - A slow floor that the chopper cannot remove: VTH is a signal to the chopped pair, so the threshold's
+       in-band noise (kI through the threshold resistor) stays, 4.0, 4.6 and 3.5 uV at the output at tt, ss
+       and ff. With kT/Cs at ss this alone reads 11.94 bits with every per-decision term at zero.
+     - serious
+     - Not fixed. The threshold offset needs a source whose in-band relative noise is near 1e-5 (a sampled
+       MIM-ratio charge, or much larger kI units into VTH). Listed with the resolution row.
+     - ``model`` (threshold term)
+   * - 3
+     - The model's chopped 1/f residual reads low: decisions sample the noise once a cycle, so 1/f near
+       k*fs +- m*fs/8 aliases onto the chop lines (2.46 times low in power at a 65 MHz band), and the
+       threshold stage, the tail and NBIAS are not modulated by the chopper but were counted as chopped
+       (detector slow term 1.18 against 0.72 uV at tt).
+     - moderate
+     - CHOPMODEL_FIX
+     - ``tests/test_noise.py``, ``model``
+   * - 4
+     - The model's transfers hold the chopper in one state. With mismatch the two states' offsets differ by up
+       to 7.4 mV (seeds 1 to 3 at tt), which the loop averages and a one-state transfer does not.
+     - minor
+     - CHOPMODEL_STATES
+     - ``model`` (mismatch samples)
+   * - 5
+     - Power at tt is 195.3 uW (162.8 before), 16 uW of it from the second detector's larger tail with its
+       chopper held. At ss the input switches give 40 uV a decision each against 59 uV for each pair device.
+     - minor
+     - Kept: the specification asks for the same detector in both integrators, and 195.3 uW is within
+       250 uW. The switches' noise is part of the detector's white term that the model counts.
+     - ``tran`` (power), ``model``
