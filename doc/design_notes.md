@@ -584,5 +584,5 @@ lowers the reading, against a drift that raised it, and the trim bench now reads
 (+2.36 % before; `build/trim-ss_1v62_m40`, 88 CPU-minutes). That is a cancellation, not tracking. At ff the
 smaller overshoot raises the reading, and the drift is +0.66 % of range (+0.11 % before;
 `build/trim-ff_1v98_125`, 69 CPU-minutes). The trim and
-transient windows hold whole chopper periods (32 and 64 cycles from cycle 16), so a chopped offset averages out
+transient windows hold whole chopper periods (24 cycles from cycle 4 and 64 from cycle 16), so a chopped offset averages out
 of the trim readings and, up to the weights of the triangular window, out of the mean.
