@@ -517,6 +517,7 @@ def main():
         high = low + current * modbench.RS_MAX + 2 * JUNCTION_MARGIN_V
         futures = {
             "zcd": pool.submit(model.detector, env),
+            "fire": pool.submit(model.fire_noise, env, netlist),
             "ramp": pool.submit(model.ramp_noise, env, instances),
             "island": pool.submit(model.island, env, instances, threshold, model.RS_POINTS),
             "gain": pool.submit(block, env, "gain", ["g"]),
@@ -525,8 +526,8 @@ def main():
             "pairs": pool.submit(reference_pairs, env, instances, ref, current),
         }
         zcd = futures["zcd"].result()
-        band = zcd["noise_band_mhz"] * 1e6
-        white, flicker = noise.white_and_flicker(*zcd["spectrum"], band)
+        detector_noise = model.detector_inputs(zcd, futures["fire"].result(), chop_hz)
+        white, flicker = detector_noise["white"], detector_noise["flicker"]
         check = pool.submit(noise_check, env, white)
         results = {name: future.result() for name, future in futures.items()}
         check = check.result()
@@ -539,7 +540,6 @@ def main():
     span = gain * current * (modbench.RS_MAX - modbench.RS_MIN)
 
     # NOISE
-    detector_noise = {"band": band, "white": white, "flicker": flicker, "chop_hz": chop_hz}
     by_point = [noise.noise_terms({"rs": rs, "gain": gain, "temp": env["temp"], "u": gain * current * rs}, ref,
                                   detector_noise, results["ramp"], model.at_point(results["island"], index))
                 for index, rs in enumerate(model.RS_POINTS)]

@@ -1,5 +1,6 @@
 import math
 import os
+import pathlib
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -27,6 +28,10 @@ TEST_OHM = 1e10  # its noise current into O1 gives the island's transfer, far ab
 EDGE_S = 0.2e-9
 GATE_S = 0.5e-9  # break-before-make step of the B switches
 ZCD_FIGURES = ["td_ns", "delta_mv", "noise_band_mhz"]
+DETECTOR = "xzcd"  # the detector's instance in its bench
+CHOPPED_NETS = {"drain_a", "drain_b"}  # pair and mirror drains, between the input and mirror choppers
+TRIP_COARSE_V, TRIP_FINE_V = 20e-3, 0.2e-3  # half-widths of the two offset sweeps for the trip point
+WHITE_FIT_LOW_HZ = 1e3
 TERM_FIGURES = {"kT/Cs": "kt_c", "detector white": "detector", "detector 1/f": "detector_flicker", "sensor": "sensor",
                 "ramp source": "ramp", "threshold": "threshold", "VCM": "vcm", "VREF": "vref"}
 TOP_PORTS = {"vdd", "vss", "ibias", "vcm", "vref", "rs_a", "rs_b"}
@@ -131,6 +136,22 @@ def detector_chop_hz(netlist, instances):
         raise modbench.BenchError("xph does not wire every port of obelus_phases")
     wired = {port for port, word in zip(controller_ports, words[1:-1]) if word == net}
     return modbench.FS_HZ / noise.CHOP_DIVIDER if wired & controller_outputs(netlist) else None
+
+
+def chopped_devices(netlist):
+    """Transistors of obelus_zcd with a drain or source on the pair and mirror drains.
+
+    Their noise is inside both choppers, so only theirs is moved to the chop lines. The tail, the threshold
+    stage and NBIAS sit outside and reach the decision unmodulated."""
+    found = set()
+    for line in subcircuit_lines(netlist, "obelus_zcd")[1:]:
+        words = line.split(";")[0].split()
+        if len(words) > 5 and words[0][0] in "xX" and "fet" in words[5].lower() \
+                and {words[1].lower(), words[3].lower()} & CHOPPED_NETS:
+            found.add(words[0].lower())
+    if not found:
+        raise modbench.BenchError("no transistor of obelus_zcd has its drain or source on drain_a or drain_b")
+    return found
 
 
 def deck_head(env, title):
@@ -258,8 +279,10 @@ def reference_deck(env, instances):
     return "\n".join(lines) + "\n"
 
 
-def drives(instances):
-    """Nets of the copied blocks that the slot controller drives, with their bench source."""
+def drives(instances, chop_high=False):
+    """Nets of the copied blocks that the slot controller drives, with their bench source.
+
+    The first detector's chopper is held in one state, CHOP low unless chop_high."""
     controller = set(instances["xph"][1:-1])
     used = set()
     for name in ("xbias", "xint1", "xzcd1", "xint2"):
@@ -278,8 +301,7 @@ def drives(instances):
         elif net in statics:
             table[net] = ("static", statics[net], False)
         elif "chop" in net:
-            # The first detector's chopper is held in one state; its offset then lands in u, not in the slope.
-            table[net] = ("static", "{vdd}" if net.endswith("_b") else "0", False)
+            table[net] = ("static", "{vdd}" if chop_high != net.endswith("_b") else "0", False)
         else:
             raise modbench.BenchError(f"the transfer bench has no drive for the control net {net}")
     return table
@@ -452,7 +474,7 @@ def at_point(island_spectra, index):
     return picked
 
 
-def transfer_deck(env, instances, rs, vr, vcm, vf_start, bits=(1, 0), probes=()):
+def transfer_deck(env, instances, rs, vr, vcm, vf_start, bits=(1, 0), probes=(), chop_high=False):
     """One precharge and transfer of the first integrator per bit, ramp stopped by its own detector."""
     lines, _ = deck_head(env, "* OBELUS-RATIO first integrator transfers")
     windows, stop = control_windows(bits)
@@ -475,7 +497,7 @@ def transfer_deck(env, instances, rs, vr, vcm, vf_start, bits=(1, 0), probes=())
         "",
         "* SLOT CONTROLS THROUGH 500 OHM",
     ]
-    for net, (kind, value, inverted) in drives(instances).items():
+    for net, (kind, value, inverted) in drives(instances, chop_high).items():
         if kind == "timed":
             lines += [f"V{net.upper()} {net}_src 0 {pwl(merged(windows[value]), stop, inverted)}",
                       f"R{net.upper()} {net}_src {net} {CONTROL_OHM}"]
@@ -513,13 +535,102 @@ def zcd_deck(env):
     return bench_deck(env, "zcd")
 
 
-def zcd_spectrum_deck(env):
-    """The detector bench as it is, with its input noise spectrum written out after its own control block."""
-    lines = zcd_deck(env).rstrip().splitlines()
-    if not lines or lines[-1].strip().lower() != ".end":
-        raise modbench.BenchError("the detector bench does not end with .end")
-    return "\n".join(lines[:-1] + [".control", "setplot noise1", "wrdata zcd_noise.txt inoise_spectrum", ".endc",
-                                   ".end"]) + "\n"
+def zcd_noise_deck(env):
+    """The detector bench's circuit, enabled with CHOP low and its input at the DC trip point of fire, with a
+    .noise run from IN's offset source to fire and ngspice's contribution of every noise source.
+
+    fire follows the whole preamplifier and the threshold stage, so every source up to the decision is in the
+    spectrum. The trip point is found by a coarse and then a fine offset sweep, because the gain to fire
+    collapses a fraction of a millivolt away from it."""
+    lines = zcd_deck(env).splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if not starts:
+        raise modbench.BenchError("the detector bench has no control block")
+    half = 0.5 * env["vdd"]
+    control = [
+        ".control",
+        "set num_threads=1",
+        f"alter vforce dc = {-env['vdd']:g}",
+        f"dc voffset {-TRIP_COARSE_V:g} {TRIP_COARSE_V:g} {TRIP_COARSE_V / 200:g}",
+        f"meas dc coarse when v(xzcd.fire)={half:g}",
+        f"let low = coarse - {TRIP_FINE_V:g}",
+        f"let high = coarse + {TRIP_FINE_V:g}",
+        f"dc voffset $&low $&high {TRIP_FINE_V / 100:g}",
+        f"meas dc trip when v(xzcd.fire)={half:g}",
+        "alter voffset dc = $&trip",
+        "let trip_mv = trip*1e3",
+        "echo \"trip_mv = $&trip_mv\"",
+        "* Plots are numbered across analyses, so the spectrum is noise1 only after the sweeps are gone.",
+        "destroy all",
+        "op",
+        "let fire_v = v(xzcd.fire)",
+        "echo \"fire_v = $&fire_v\"",
+        f"noise v(xzcd.fire) voffset {noise_sweep()} 1",
+        "setplot noise1",
+        "set filetype=ascii",
+        "write fire_noise.raw",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines[:starts[0]] + control) + "\n"
+
+
+def read_raw(path):
+    """Vectors of an ASCII raw file of one real plot, by name."""
+    try:
+        text = pathlib.Path(path).read_text().splitlines()
+        count = int(next(line for line in text if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in text if line.startswith("No. Points:")).split(":")[1])
+        first = text.index("Variables:") + 1
+        names = [text[first + index].split()[1] for index in range(count)]
+        values = [float(line.split()[-1]) for line in text[text.index("Values:") + 1:] if line.strip()]
+    except (OSError, StopIteration, ValueError, IndexError) as error:
+        raise modbench.BenchError(f"no readable raw file at {path}: {error}") from error
+    if len(values) != count * points or points < 10:
+        raise modbench.BenchError(f"the raw file {path} is short")
+    table = np.array(values).reshape(points, count)
+    return {name.lower(): table[:, index] for index, name in enumerate(names)}
+
+
+def flicker_source(name):
+    """Instance path of a 1/f source in ngspice's noise contributions, None for any other vector.
+
+    A transistor's reads onoise.m.PATH.DEVICE.1overf and a resistor's onoise_r.PATH.PART_1overf."""
+    parts = name.lower().split(".")
+    if parts[0] == "onoise" and len(parts) > 4 and parts[-1] == "1overf":
+        return parts[2:-2]
+    if parts[0].startswith("onoise_") and len(parts) > 2 and parts[-1].endswith("_1overf"):
+        return parts[1:-1]
+    return None
+
+
+def fire_spectra(vectors, chopped):
+    """Input density of the whole detector and the 1/f densities at its input of the chopped transistors and
+    of every other source, from the contributions at fire over the gain to fire."""
+    try:
+        frequency, total, output = vectors["frequency"], vectors["inoise_spectrum"], vectors["onoise_spectrum"]
+    except KeyError as missing:
+        raise modbench.BenchError(f"the detector noise run lacks {missing}") from missing
+    if np.any(total <= 0) or not np.all(np.isfinite(output)):
+        raise modbench.BenchError("the detector noise run is not finite")
+    power = {"chopped": np.zeros_like(total), "unchopped": np.zeros_like(total)}
+    found = set()
+    for name, values in vectors.items():
+        path = flicker_source(name)
+        if path is None:
+            continue
+        if len(path) > 1 and path[0] == DETECTOR and path[1] in chopped:
+            power["chopped"] += values ** 2
+            found.add(path[1])
+        else:
+            power["unchopped"] += values ** 2
+    if chopped - found:
+        raise modbench.BenchError(f"no 1/f contribution of {', '.join(sorted(chopped - found))} in the noise run")
+    if np.any(power["chopped"] + power["unchopped"] > output ** 2 * (1 + 1e-6)):
+        raise modbench.BenchError("the 1/f contributions exceed the detector's output noise")
+    gain = output / total
+    return {"frequency": frequency, "total": total,
+            "chopped": np.sqrt(power["chopped"]) / gain, "unchopped": np.sqrt(power["unchopped"]) / gain}
 
 
 # RUNS
@@ -537,12 +648,29 @@ def figures(log, names, optional=()):
 
 
 def detector(env):
-    """Delay, overshoot and noise band of the detector bench, with its input noise spectrum."""
-    folder = env["dir"] / "zcd"
-    log = modbench.run(zcd_spectrum_deck(env), folder, "zcd")
-    found = figures(log, ZCD_FIGURES, optional=["offset_net_mv"])
-    found["spectrum"] = spectrum(folder / "zcd_noise.txt")
-    return found
+    """Delay, overshoot and noise band of the detector bench."""
+    log = modbench.run(zcd_deck(env), env["dir"] / "zcd", "zcd")
+    return figures(log, ZCD_FIGURES, optional=["offset_net_mv"])
+
+
+def detector_inputs(zcd, spectra, chop_hz):
+    """The detector's part of noise.noise_terms: its band, the white floor fitted above WHITE_FIT_LOW_HZ as the
+    detector bench's own sweep starts, and the 1/f densities of its chopped and unchopped sources."""
+    band = zcd["noise_band_mhz"] * 1e6
+    above = spectra["frequency"] >= WHITE_FIT_LOW_HZ
+    white, flicker = noise.white_and_flicker(spectra["frequency"][above], spectra["total"][above], band)
+    return {"band": band, "white": white, "flicker": flicker, "frequency": spectra["frequency"],
+            "chopped": spectra["chopped"], "unchopped": spectra["unchopped"], "chop_hz": chop_hz}
+
+
+def fire_noise(env, netlist):
+    """Spectra of the detector at fire, held at its trip point (fire_spectra)."""
+    folder = env["dir"] / "zcd_noise"
+    log = modbench.run(zcd_noise_deck(env), folder, "zcd_noise")
+    fire = figures(log, ["trip_mv", "fire_v"])["fire_v"]
+    if abs(fire - 0.5 * env["vdd"]) > 0.01 * env["vdd"]:
+        raise modbench.BenchError(f"fire sits at {fire:g} V, off the detector's trip point")
+    return fire_spectra(read_raw(folder / "fire_noise.raw"), chopped_devices(netlist))
 
 
 def reference(env, instances):
@@ -556,15 +684,16 @@ def reference(env, instances):
     return {"ki": ki, "cs": cs, "vcm": vcm, "vr": ki * rref_loaded}
 
 
-def transfer(env, instances, rs, ref):
-    """Change of the state across Cf (O1 - Z1) for Y1 = 1 then Y1 = 0, read in s5 where X and Z sit at VCM.
+def transfer(env, instances, rs, ref, chop_high=False):
+    """Change of the state across Cf (O1 - Z1) for Y1 = 1 then Y1 = 0, read in s5 where X and Z sit at VCM, with
+    the first detector's chopper held in one state.
 
     The 0.1 uF holds VREF where it starts, but VCM is free to move a few mV in the deck, so the reference step
     is returned as a gain on the deck's own VCM - VREF."""
     u_guess = modbench.G_ESTIMATE * modbench.RAMP_A * rs
-    folder = env["dir"] / f"transfer_{int(rs)}"
-    modbench.run(transfer_deck(env, instances, rs, ref["vr"], ref["vcm"], u_guess + 0.5 * ref["vr"]), folder,
-                 "transfer")
+    folder = env["dir"] / f"transfer_{int(rs)}{'_chop' if chop_high else ''}"
+    modbench.run(transfer_deck(env, instances, rs, ref["vr"], ref["vcm"], u_guess + 0.5 * ref["vr"],
+                               chop_high=chop_high), folder, "transfer")
     w = measure.read_wrdata(folder / "transfer.txt", ["o1", "rs_b", "stop1", "vcm", "vref"])
     at = [(0.9 + CYCLE_SLOTS * n) * SLOT for n in range(3)]
     vf = measure.sample(w["time"], w["o1"] - w["rs_b"], at)
@@ -574,6 +703,17 @@ def transfer(env, instances, rs, ref):
         raise modbench.BenchError(f"the first detector did not stop the ramp at {rs:g} Ohm")
     step_one, step_zero = np.diff(vf)
     return {"u": 0.5 * (step_one + step_zero), "reference_gain": 0.5 * (step_zero - step_one) / vr_deck}
+
+
+def both_states(low, high=None):
+    """u and the reference gain of the loop, which spends four cycles in each chopper state, from the transfers
+    with CHOP low and high; split is high less low. An unchopped detector has the one state."""
+    high = low if high is None else high
+    for name in ("u", "reference_gain"):
+        if not (math.isfinite(low[name]) and math.isfinite(high[name])):
+            raise modbench.BenchError(f"a transfer gave no finite {name}")
+    return {"u": 0.5 * (low["u"] + high["u"]), "reference_gain": 0.5 * (low["reference_gain"] + high["reference_gain"]),
+            "split": high["u"] - low["u"]}
 
 
 # LOOP
@@ -588,11 +728,15 @@ def main():
 
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         zcd_future = pool.submit(detector, env)
+        fire_future = pool.submit(fire_noise, env, netlist)
         ramp_future = pool.submit(ramp_noise, env, instances)
         island_future = pool.submit(island, env, instances, threshold, RS_POINTS)
-        futures = [pool.submit(transfer, env, instances, rs, ref) for rs in RS_POINTS]
-        steps = [future.result() for future in futures]
+        chop_states = (False, True) if chop_hz else (False,)
+        futures = [[pool.submit(transfer, env, instances, rs, ref, chop_high) for chop_high in chop_states]
+                   for rs in RS_POINTS]
+        steps = [both_states(*[future.result() for future in pair]) for pair in futures]
         zcd = zcd_future.result()
+        fire = fire_future.result()
         ramp = ramp_future.result()
         island_spectra = island_future.result()
 
@@ -606,8 +750,10 @@ def main():
     curvature, slope, offset = np.polyfit(rs, u, 2)
     fit_residual = u - np.polyval([curvature, slope, offset], rs)
     gain = slope / modbench.RAMP_A
-    for point, value, step_gain in zip(rs, u, reference_gain):
-        print(f"u at {point:g} Ohm: {value * 1e3:.4f} mV, reference gain {step_gain:.5f}", file=sys.stderr)
+    split = np.array([step["split"] for step in steps])
+    for point, value, step_gain, difference in zip(rs, u, reference_gain, split):
+        print(f"u at {point:g} Ohm: {value * 1e3:.4f} mV, reference gain {step_gain:.5f}, "
+              f"CHOP high less low {difference * 1e3:.4f} mV", file=sys.stderr)
     print(f"cs_pf = {ref['cs'] * 1e12:.4f}")
     print(f"ki_ua = {ref['ki'] * 1e6:.4f}")
     print(f"vr_mv = {ref['vr'] * 1e3:.3f}")
@@ -617,11 +763,10 @@ def main():
     print(f"curvature_uv_per_kohm2 = {curvature * 1e12:.3f}")
     print(f"fit_residual_uv = {np.max(np.abs(fit_residual)) * 1e6:.3f}")
     print(f"range_mv = {(u[-1] - u[0]) * 1e3:.3f}")
+    print(f"chop_split_mv = {split.mean() * 1e3:.4f}")
 
     # NOISE AT Z
-    band = zcd["noise_band_mhz"] * 1e6
-    white, flicker = noise.white_and_flicker(*zcd["spectrum"], band)
-    detector_noise = {"band": band, "white": white, "flicker": flicker, "chop_hz": chop_hz}
+    detector_noise = detector_inputs(zcd, fire, chop_hz)
     loaded = {"vr": vr, "ki": ref["ki"], "cs": ref["cs"]}
     by_point = [noise.noise_terms({"rs": point, "gain": gain, "temp": env["temp"], "u": value}, loaded,
                                   detector_noise, ramp, at_point(island_spectra, index))
@@ -636,8 +781,13 @@ def main():
         print(f"{key or 'decision_'}uv = {row['decision'] * 1e6:.3f}")
         print(f"{key}slow_uv = {row['slow'] * 1e6:.4f}")
         print(f"{key}output_uv = {row['output'] * 1e6:.4f}")
-    print(f"detector_white_nv = {white * 1e9:.4f}")
-    print(f"detector_flicker_1k_nv = {math.sqrt(flicker / 1e3) * 1e9:.4f}")
+    parts = noise.detector_flicker_parts(fire["frequency"], fire["chopped"], fire["unchopped"],
+                                         detector_noise["band"], chop_hz)
+    for name, (part_decision, part_slow) in parts.items():
+        print(f"detector_flicker_{name}_uv = {part_decision * 1e6:.3f}")
+        print(f"detector_flicker_{name}_slow_uv = {part_slow * 1e6:.4f}")
+    print(f"detector_white_nv = {detector_noise['white'] * 1e9:.4f}")
+    print(f"detector_flicker_1k_nv = {math.sqrt(detector_noise['flicker'] / 1e3) * 1e9:.4f}")
     print(f"detector_chop_khz = {(chop_hz or 0.0) / 1e3:.3f}")
     for name in ("td_ns", "delta_mv", "offset_net_mv"):
         if name in zcd:

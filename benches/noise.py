@@ -57,41 +57,79 @@ def white_and_flicker(frequency, density, top):
 
 # DETECTOR 1/F
 
-def flicker_rms(flicker, low, high):
-    """rms of a K/f density between two frequencies."""
-    if not 0 < low < high:
-        raise ValueError("need 0 < low < high")
-    return math.sqrt(flicker * math.log(high / low))
+def chop_line_weights(lines, period=CHOP_DIVIDER):
+    """Power |C_m|^2 of the lines m*fs/period of a chopper that is +1 for period/2 decisions and -1 for the rest.
+
+    The detector sees the chopper only at its decisions, once a cycle, so the chopper is the sequence c_k of
+    period P and its lines are C_m = (1/P) * sum over k of c_k exp(-2j pi m k / P). Half a period of +1 followed
+    by half a period of -1 gives
+
+        |C_m|^2 = 4 / (P^2 sin^2(pi m / P))   for odd m, 0 for even m
+
+    which repeats every P lines and sums to 1 over one period. For m << P it tends to the continuous square
+    wave's 4/(pi m)^2."""
+    lines = np.asarray(lines)
+    if period < 2 or period % 2 or not np.issubdtype(lines.dtype, np.integer) or np.any(lines < 0):
+        raise ValueError("need an even period and whole line numbers")
+    odd = lines % 2 == 1
+    weights = np.zeros(lines.shape)
+    weights[odd] = 4.0 / (period ** 2 * np.sin(math.pi * lines[odd] / period) ** 2)
+    return weights
 
 
-def chopped_flicker_density(flicker, chop_hz, top):
-    """Density left near DC (V^2/Hz, one-sided) when a K/f density is chopped by a square wave at chop_hz.
+def chopped_residual_density(frequency, density, chop_hz, top, period=CHOP_DIVIDER):
+    """Density left near DC (V^2/Hz, one-sided) when a source of density S (V/rtHz) is chopped and read once a
+    decision, with decisions at fs = period * chop_hz.
 
-    The square wave has lines of 2/(pi n) at the odd harmonics n*chop_hz, so each folds its own 1/f density
-    onto DC from both sides:
+    Sampling at the decisions folds S(f + k fs) onto f for every k, and the chop sequence moves each of those
+    by m fs/period with weight |C_m|^2 (chop_line_weights). Near DC the two sums become one sum over every
+    line of the chop frequency, both signs, which with S one-sided reads
 
-        S(0) = (8/pi^2) * sum over odd n with n*chop_hz <= top of K/(n*chop_hz) / n^2
+        S_slow(0) = 2 * sum over odd m with m*chop_hz <= top of |C_m|^2 * S(m*chop_hz)^2
 
-    The sum stops at the detector's noise band top. Without the limit it tends to 7*zeta(3)/pi^2 * K/chop_hz,
-    about 0.853 K/chop_hz. A white density W^2 chopped the same way gives W^2 back, so the white floor is left
-    as it is."""
-    if flicker < 0 or chop_hz <= 0 or top < chop_hz:
-        raise ValueError("need K >= 0 and a chop frequency inside the band")
-    harmonics = np.arange(1, int(top // chop_hz) + 1, 2, dtype=float)
-    return float(8.0 / math.pi ** 2 * np.sum(flicker / (harmonics * chop_hz) / harmonics ** 2))
+    The lines run up to the detector's noise band, not only below fs: lines near k*fs +- chop_hz keep the
+    weight of the first line. For S^2 = K/f this is 2K/chop_hz * sum |C_m|^2/m, which grows with log(top),
+    against 8/pi^2 * sum K/(m^3 chop_hz) for a chopper in continuous time. S is read on its sweep, linear in
+    log f and log S."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if not chop_hz > 0 or not top >= chop_hz:
+        raise ValueError("need a chop frequency inside the band")
+    if frequency.size < 2 or frequency.shape != density.shape or frequency[0] > chop_hz \
+            or frequency[-1] < top * (1 - 1e-9) or not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise modbench.BenchError(f"the chopped spectrum does not cover {chop_hz:g} to {top:g} Hz")
+    lines = np.arange(1, int(top / chop_hz * (1 + 1e-12)) + 1, 2)
+    power = np.exp(np.interp(np.log(lines * chop_hz), np.log(frequency), np.log(np.maximum(density, 1e-30) ** 2)))
+    return float(2.0 * np.sum(chop_line_weights(lines, period) * power))
 
 
-def detector_flicker(flicker, band, chop_hz=None, low=FLICKER_LOW_HZ, output_band=OUTPUT_BAND_HZ):
-    """Per-decision and slow parts of the detector's 1/f at Z.
+def detector_flicker_parts(frequency, chopped, unchopped, band, chop_hz=None, low=FLICKER_LOW_HZ,
+                           output_band=OUTPUT_BAND_HZ):
+    """(per decision, slow) of the detector's 1/f at its input, for the sources that the chopper modulates and
+    for the rest, from their own 1/f densities (V/rtHz).
 
-    Unchopped, the 1/f above the output band counts per decision and the rest is slow, because oversampling
-    does not reduce it. Chopped, the whole 1/f from `low` up is moved to the odd harmonics of the chop
-    frequency and counted per decision (the sinc3 notch at fs/8 takes far more of it than the per-decision
-    noise gain assumes), and only the folded residual over the output band is slow."""
+    A source outside the chopper (tail, threshold stage, NBIAS) counts as unchopped: above the output band per
+    decision, below it slow, because oversampling does not reduce it. Chopped, the whole 1/f from `low` up is
+    moved to the chop lines and counted per decision (the sinc3 notch at fs/8 takes far more of it than the
+    per-decision noise gain assumes), and only the residual of chopped_residual_density over the output band is
+    slow. Without a chopper both kinds count as unchopped."""
     if chop_hz is None:
-        return flicker_rms(flicker, output_band, band), flicker_rms(flicker, low, output_band)
-    residual = math.sqrt(chopped_flicker_density(flicker, chop_hz, band) * (output_band - low))
-    return flicker_rms(flicker, low, band), residual
+        unchopped = np.hypot(chopped, unchopped)
+        chopped = np.zeros_like(unchopped)
+    parts = {"unchopped": (band_rms(frequency, unchopped, output_band, band),
+                           band_rms(frequency, unchopped, low, output_band))}
+    if chop_hz is None:
+        parts["chopped"] = (0.0, 0.0)
+    else:
+        residual = chopped_residual_density(frequency, chopped, chop_hz, band)
+        parts["chopped"] = (band_rms(frequency, chopped, low, band), math.sqrt(residual * (output_band - low)))
+    return parts
+
+
+def detector_flicker(detector, low=FLICKER_LOW_HZ, output_band=OUTPUT_BAND_HZ):
+    """The detector's 1/f as one term, its chopped and unchopped parts taken together."""
+    parts = detector_flicker_parts(detector["frequency"], detector["chopped"], detector["unchopped"],
+                                   detector["band"], detector["chop_hz"], low, output_band)
+    return tuple(modulator.combined(*[part[index] for part in parts.values()]) for index in (0, 1))
 
 
 # TERMS
@@ -118,7 +156,8 @@ def noise_terms(point, ref, detector, ramp, island, output_band=OUTPUT_BAND_HZ):
     """Every noise term at Z at one sensor value, as (per decision, slow) in volts.
 
     point: rs (Ohm), gain G, temp (C) and u (V at Z). ref: vr, ki, cs. detector: band (Hz), white (V/rtHz),
-    flicker (V^2) and chop_hz (None when unchopped). ramp: frequency, the ramp current and I - 4 kI densities
+    frequency with the 1/f densities at its input (V/rtHz) of the chopped and the unchopped sources, and
+    chop_hz (None when unchopped). ramp: frequency, the ramp current and I - 4 kI densities
     (A/rtHz). island: frequency, and at this sensor value the sensor's density at the detector input
     (V/rtHz) and the transfer from a current into O1 to the detector input (Ohm), from the first integrator
     held at its crossing; the threshold (VTH - VCM), VCM and VCM - VREF densities (V/rtHz), the transfer
@@ -137,7 +176,7 @@ def noise_terms(point, ref, detector, ramp, island, output_band=OUTPUT_BAND_HZ):
     return {
         "kT/Cs": (modulator.kt_c_rms(point["temp"], ref["cs"]), 0.0),
         "detector white": (detector["white"] * math.sqrt(band), 0.0),
-        "detector 1/f": detector_flicker(detector["flicker"], band, detector["chop_hz"], output_band=out),
+        "detector 1/f": detector_flicker(detector, output_band=out),
         "sensor": (band_rms(f, island["sensor"], out, band), 0.0),
         "ramp source": (filtered_rms(f, ramp["ramp"], island["ramp_transfer"], out, band),
                         ramp_slow(f, ramp["ramp"], ramp["ratio"], point["gain"], point["rs"], corner_hz, out)),

@@ -110,6 +110,29 @@ def test_controls_are_timed_static_or_held_in_one_chop_state():
     assert "ramp1" not in table and "stop1" not in table
 
 
+@pytest.mark.parametrize("chop_high, chop, chop_b", [(False, "0", "{vdd}"), (True, "{vdd}", "0")])
+def test_the_chopper_is_held_in_the_state_asked_for(chop_high, chop, chop_b):
+    assert model.drives(instances_with("chop1"), chop_high)["chop1"] == ("static", chop, False)
+    assert model.drives(instances_with("chop1_b"), chop_high)["chop1_b"] == ("static", chop_b, False)
+
+
+def test_transfers_in_both_chop_states_are_averaged():
+    low = {"u": 40e-3, "reference_gain": 0.998}
+    high = {"u": 32e-3, "reference_gain": 1.002}
+    both = model.both_states(low, high)
+    assert both["u"] == pytest.approx(36e-3)
+    assert both["reference_gain"] == pytest.approx(1.0)
+    assert both["split"] == pytest.approx(-8e-3)
+    assert model.both_states(high, low)["split"] == pytest.approx(8e-3)
+    assert model.both_states(low) == {"u": 40e-3, "reference_gain": 0.998, "split": 0.0}
+
+
+@pytest.mark.parametrize("garble", [{"u": math.nan}, {"reference_gain": math.inf}])
+def test_a_transfer_without_a_finite_figure_fails(garble):
+    with pytest.raises(modbench.BenchError):
+        model.both_states({"u": 40e-3, "reference_gain": 1.0}, {"u": 40e-3, "reference_gain": 1.0, **garble})
+
+
 def test_an_unknown_control_net_fails_with_its_name():
     with pytest.raises(modbench.BenchError, match="trim_code"):
         model.drives(instances_with("trim_code"))
@@ -293,3 +316,119 @@ def test_the_island_deck_runs_one_noise_per_sensor_value_and_reads_each_plot():
         assert f"setplot noise{plot}\nwrdata {name}.txt" in deck
     assert "noise v(rs_a,rs_b) itest dec 20 1 2e+08 1" in deck
     assert "noise v(vth,vcm) itest" in deck
+
+
+# DETECTOR AT FIRE
+
+EXTRACTED = """
+.subckt obelus_zcd VDD VSS IN REF EN ARM CHOP CHOP_B NBIAS NCASC OUT
+X16 drain_b gate_b common VSS sky130_fd_pr__nfet_01v8_lvt ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.5
+X7 drain_a mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=0.58 pd=4.58
++ as=0.58 ps=4.58 w=2 l=1
+X9 mirror CHOP_B drain_b VDD sky130_fd_pr__pfet_01v8_lvt ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.35
+X12 tail_src NBIAS tail VSS sky130_fd_pr__nfet_01v8 ad=1.624 pd=11.49 as=1.624 ps=11.49 w=11.2 l=1
+X41 fire pre VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1
+X25 drain_a VSS VSS sky130_fd_pr__res_high_po w=2 l=21.09
+X3 gate_b CHOP IN VSS sky130_fd_pr__nfet_01v8_lvt ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.15
+.ends
+"""
+
+
+def test_chopped_devices_of_the_extraction_are_those_on_the_drains():
+    assert model.chopped_devices(EXTRACTED) == {"x16", "x7", "x9"}
+
+
+def test_chopped_devices_of_the_schematic_are_the_pair_the_mirror_and_its_switches():
+    text = (modbench.ROOT / "cells" / "obelus_zcd.spice").read_text()
+    assert model.chopped_devices(text) == {"xm3", "xm4", "xm5", "xm6", "xs5n", "xs5p", "xs6n", "xs6p", "xs7n",
+                                           "xs7p", "xs8n", "xs8p"}
+
+
+def test_a_detector_without_devices_on_the_drains_fails():
+    with pytest.raises(modbench.BenchError, match="drain_a"):
+        model.chopped_devices(EXTRACTED.replace("drain_", "node_"))
+
+
+@pytest.mark.parametrize("name, path", [
+    ("onoise.m.xzcd.x16.msky130_fd_pr__nfet_01v8_lvt.1overf", ["xzcd", "x16"]),
+    ("onoise.m.xb3.msky130_fd_pr__nfet_01v8.1overf", ["xb3"]),
+    ("onoise_r.xzcd.x25.rbody_1overf", ["xzcd", "x25"]),
+    ("onoise.m.xzcd.x16.msky130_fd_pr__nfet_01v8_lvt.id", None),
+    ("onoise.m.xzcd.x16.msky130_fd_pr__nfet_01v8_lvt", None),
+    ("onoise_r.xzcd.x25.rbody_thermal", None),
+    ("onoise_spectrum", None),
+    ("onoise_total.m.xb1.msky130_fd_pr__nfet_01v8_lvt", None),
+])
+def test_flicker_sources_are_read_from_ngspice_names(name, path):
+    assert model.flicker_source(name) == path
+
+
+def fire_vectors(gain=2000.0):
+    frequency = np.logspace(0, 8, 20)
+    pair = 2000.0 * np.sqrt(2e-11 / frequency)
+    tail = 2000.0 * np.sqrt(1e-14 / frequency)
+    output = np.sqrt(pair ** 2 + tail ** 2 + (2000.0 * 15e-9) ** 2)
+    return {"frequency": frequency, "inoise_spectrum": output / gain, "onoise_spectrum": output,
+            "onoise.m.xzcd.x16.msky130_fd_pr__nfet_01v8_lvt.1overf": pair,
+            "onoise.m.xzcd.x16.msky130_fd_pr__nfet_01v8_lvt.id": np.full(20, 2000.0 * 15e-9),
+            "onoise.m.xzcd.x12.msky130_fd_pr__nfet_01v8.1overf": tail,
+            "onoise_r.xzcd.x25.rbody_1overf": np.zeros(20)}
+
+
+def test_fire_spectra_split_the_flicker_at_the_input():
+    found = model.fire_spectra(fire_vectors(), {"x16"})
+    frequency = found["frequency"]
+    assert found["chopped"] == pytest.approx(np.sqrt(2e-11 / frequency))
+    assert found["unchopped"] == pytest.approx(np.sqrt(1e-14 / frequency))
+    assert found["total"] == pytest.approx(np.sqrt(2e-11 / frequency + 1e-14 / frequency + (15e-9) ** 2))
+    swapped = model.fire_spectra(fire_vectors(), {"x12"})
+    assert swapped["chopped"] == pytest.approx(np.sqrt(1e-14 / frequency))
+
+
+def test_fire_spectra_missing_a_chopped_device_or_too_large_fail():
+    with pytest.raises(modbench.BenchError, match="x20"):
+        model.fire_spectra(fire_vectors(), {"x16", "x20"})
+    vectors = fire_vectors()
+    vectors["onoise_spectrum"] = vectors["onoise_spectrum"] / 10
+    with pytest.raises(modbench.BenchError):
+        model.fire_spectra(vectors, {"x16"})
+    del vectors["inoise_spectrum"]
+    with pytest.raises(modbench.BenchError, match="inoise_spectrum"):
+        model.fire_spectra(vectors, {"x16"})
+
+
+RAW = """Title: bench
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 2
+No. Points: 10
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tinoise_spectrum\tvoltage-density
+Values:
+"""
+
+
+def test_a_raw_file_is_read_by_vector_name(tmp_path):
+    body = "".join(f" {index}\t{10.0 ** index:e}\n\t{1e-9 * (index + 1):e}\n\n" for index in range(10))
+    (tmp_path / "noise.raw").write_text(RAW + body)
+    vectors = model.read_raw(tmp_path / "noise.raw")
+    assert vectors["frequency"] == pytest.approx(10.0 ** np.arange(10))
+    assert vectors["inoise_spectrum"][3] == pytest.approx(4e-9)
+    (tmp_path / "short.raw").write_text(RAW + body[: len(body) // 2])
+    with pytest.raises(modbench.BenchError):
+        model.read_raw(tmp_path / "short.raw")
+    with pytest.raises(modbench.BenchError):
+        model.read_raw(tmp_path / "missing.raw")
+
+
+def test_the_fire_noise_deck_holds_the_trip_point_and_reads_fire():
+    env = {"header": "header.spice", "netlist": types.SimpleNamespace(read_text=lambda: EXTRACTED), "vdd": 1.8}
+    deck = model.zcd_noise_deck(env)
+    assert deck.startswith("obelus_zcd zero-crossing detector testbench")
+    assert deck.count(".control") == 1 and "tran " not in deck
+    assert "alter vforce dc = -1.8\n" in deck
+    assert "meas dc trip when v(xzcd.fire)=0.9\n" in deck
+    assert "destroy all\nop\n" in deck
+    assert "noise v(xzcd.fire) voffset dec 20 1 2e+08 1\nsetplot noise1\n" in deck

@@ -77,56 +77,141 @@ def test_a_spectrum_that_is_no_floor_with_a_flicker_rise_fails(garble):
 
 # DETECTOR 1/F
 
-def test_flicker_rms_known_answer():
-    assert noise.flicker_rms(1e-12, 1.0, math.e ** 4) == pytest.approx(2e-6)
+SQRT2 = math.sqrt(2)
+FIRST_LINE, THIRD_LINE = (2 + SQRT2) / 8, (2 - SQRT2) / 8  # 1/(16 sin^2(pi/8)) and 1/(16 sin^2(3 pi/8))
+CHOP_HZ = 128e3
+
+
+def flicker_density(frequency, flicker):
+    return np.sqrt(flicker / np.asarray(frequency))
+
+
+def test_chop_line_weights_known_answers():
+    weights = noise.chop_line_weights(np.arange(0, 10))
+    assert weights == pytest.approx([0, FIRST_LINE, 0, THIRD_LINE, 0, THIRD_LINE, 0, FIRST_LINE, 0, FIRST_LINE])
+
+
+def test_chop_line_weights_match_the_lines_of_the_chop_sequence():
+    sequence = np.array([1, 1, 1, 1, -1, -1, -1, -1], dtype=float)
+    lines = np.abs(np.fft.fft(sequence) / sequence.size) ** 2
+    assert noise.chop_line_weights(np.arange(8)) == pytest.approx(lines, abs=1e-15)
+    assert lines.sum() == pytest.approx(1.0)
+
+
+def test_chop_line_weights_of_a_long_period_tend_to_the_continuous_square_wave():
+    lines = np.array([1, 3, 5])
+    assert noise.chop_line_weights(lines, period=4000) == pytest.approx(4 / (math.pi * lines) ** 2, rel=1e-5)
+
+
+@pytest.mark.parametrize("lines, period", [(np.arange(4), 7), (np.arange(4), 0), (np.array([-1, 1]), 8),
+                                           (np.array([1.0, 3.0]), 8)])
+def test_chop_line_weights_with_garbled_inputs_fail(lines, period):
     with pytest.raises(ValueError):
-        noise.flicker_rms(1e-12, 4e3, 1.0)
+        noise.chop_line_weights(lines, period)
 
 
-def test_chopped_density_from_the_first_harmonic_alone():
-    # a band top below the third harmonic keeps only n = 1
-    assert noise.chopped_flicker_density(2e-11, 128e3, 300e3) == pytest.approx(8 / math.pi ** 2 * 2e-11 / 128e3)
+SWEEP = np.logspace(0, 8.3, 167)
 
 
-def test_chopped_density_sums_the_odd_harmonics():
-    expected = 8 / math.pi ** 2 * 2e-11 / 128e3 * (1 + 1 / 27 + 1 / 125)
-    assert noise.chopped_flicker_density(2e-11, 128e3, 5 * 128e3) == pytest.approx(expected)
-    assert noise.chopped_flicker_density(2e-11, 128e3, 6.9 * 128e3) == pytest.approx(expected)
+def test_a_chopped_flicker_residual_from_the_first_line_alone():
+    # a band below the third line keeps m = 1 alone: 2 |C_1|^2 K/f_ch
+    density = noise.chopped_residual_density(SWEEP, flicker_density(SWEEP, 2e-11), CHOP_HZ, 2 * CHOP_HZ)
+    assert density == pytest.approx(2 * FIRST_LINE * 2e-11 / CHOP_HZ, rel=1e-9)
 
 
-def test_chopped_density_over_a_wide_band_tends_to_its_closed_form():
-    assert noise.chopped_flicker_density(2e-11, 128e3, 1e12) == pytest.approx(
-        7 * ZETA_3 / math.pi ** 2 * 2e-11 / 128e3, rel=1e-9)
+def test_a_chopped_flicker_residual_sums_every_odd_line_to_the_band():
+    expected = 2 * 2e-11 / CHOP_HZ * (FIRST_LINE * (1 + 1 / 7) + THIRD_LINE * (1 / 3 + 1 / 5))
+    assert noise.chopped_residual_density(SWEEP, flicker_density(SWEEP, 2e-11), CHOP_HZ, 7.5 * CHOP_HZ) == \
+        pytest.approx(expected, rel=1e-9)
+    assert noise.chopped_residual_density(SWEEP, flicker_density(SWEEP, 2e-11), CHOP_HZ, 7 * CHOP_HZ) == \
+        pytest.approx(expected, rel=1e-9)
 
 
-@pytest.mark.parametrize("flicker, chop_hz, top", [(-1e-12, 128e3, 70e6), (1e-12, 0.0, 70e6), (1e-12, 128e3, 64e3)])
-def test_a_chopped_density_with_garbled_inputs_fails(flicker, chop_hz, top):
+def continuous_rule(flicker, top):
+    harmonics = np.arange(1, int(top // CHOP_HZ) + 1, 2, dtype=float)
+    return 8 / math.pi ** 2 * np.sum(flicker / (harmonics * CHOP_HZ) / harmonics ** 2)
+
+
+@pytest.mark.parametrize("top, ratio", [(65e6, 2.458), (10e6, 1.903)])
+def test_lines_above_fs_raise_the_residual_over_the_continuous_rule(top, ratio):
+    density = noise.chopped_residual_density(SWEEP, flicker_density(SWEEP, 2e-11), CHOP_HZ, top)
+    assert density / continuous_rule(2e-11, top) == pytest.approx(ratio, rel=1e-3)
+
+
+def test_chopped_white_noise_keeps_the_density_of_sampled_white_noise():
+    # white noise W^2 up to B read once a cycle has 2 W^2 B/fs near DC, with or without the chopper
+    white = np.full_like(SWEEP, 10e-9)
+    fs = 8 * CHOP_HZ
+    assert noise.chopped_residual_density(SWEEP, white, CHOP_HZ, 8 * fs) == pytest.approx(2 * 1e-16 * 8, rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "shape", "negative"])
+def test_a_chopped_residual_of_a_garbled_spectrum_fails(garble):
+    frequency, density = SWEEP, flicker_density(SWEEP, 2e-11)
+    if garble == "short":
+        frequency, density = frequency[:100], density[:100]
+    elif garble == "nan":
+        density = density.copy()
+        density[120] = np.nan
+    elif garble == "shape":
+        density = density[:-1]
+    else:
+        density = -density
+    with pytest.raises(modbench.BenchError):
+        noise.chopped_residual_density(frequency, density, CHOP_HZ, 65e6)
+
+
+@pytest.mark.parametrize("chop_hz, top", [(0.0, 65e6), (CHOP_HZ, 64e3)])
+def test_a_chopped_residual_with_a_chop_outside_the_band_fails(chop_hz, top):
     with pytest.raises(ValueError):
-        noise.chopped_flicker_density(flicker, chop_hz, top)
+        noise.chopped_residual_density(SWEEP, flicker_density(SWEEP, 2e-11), chop_hz, top)
+
+
+CHOPPED_K, UNCHOPPED_K = 2e-11, 1e-13
 
 
 def test_unchopped_flicker_is_slow_below_the_output_band():
-    flicker = (150e-9) ** 2 * 1e3
-    decision, slow = noise.detector_flicker(flicker, 70e6)
-    assert decision == pytest.approx(math.sqrt(flicker * math.log(70e6 / 4e3)))
-    assert slow == pytest.approx(math.sqrt(flicker * math.log(4e3)))
-    assert slow == pytest.approx(13.7e-6, rel=0.01)
+    parts = noise.detector_flicker_parts(SWEEP, flicker_density(SWEEP, CHOPPED_K),
+                                         flicker_density(SWEEP, UNCHOPPED_K), 70e6)
+    decision, slow = parts["unchopped"]
+    assert decision == pytest.approx(math.sqrt((CHOPPED_K + UNCHOPPED_K) * math.log(70e6 / 4e3)), rel=3e-3)
+    assert slow == pytest.approx(math.sqrt((CHOPPED_K + UNCHOPPED_K) * math.log(4e3)), rel=3e-3)
+    assert parts["chopped"] == (0.0, 0.0)
 
 
-def test_chopped_flicker_leaves_the_folded_residual_slow():
-    flicker = (150e-9) ** 2 * 1e3
-    decision, slow = noise.detector_flicker(flicker, 70e6, chop_hz=128e3)
-    density = 7 * ZETA_3 / math.pi ** 2 * flicker / 128e3
-    assert slow == pytest.approx(math.sqrt(density * (4e3 - 1.0)), rel=1e-3)
-    assert slow == pytest.approx(0.78e-6, rel=0.01)
-    assert decision == pytest.approx(math.sqrt(flicker * math.log(70e6)))
+def test_only_the_chopped_sources_are_moved_to_the_chop_lines():
+    parts = noise.detector_flicker_parts(SWEEP, flicker_density(SWEEP, CHOPPED_K),
+                                         flicker_density(SWEEP, UNCHOPPED_K), 65e6, chop_hz=CHOP_HZ)
+    residual = noise.chopped_residual_density(SWEEP, flicker_density(SWEEP, CHOPPED_K), CHOP_HZ, 65e6)
+    assert parts["chopped"][0] == pytest.approx(math.sqrt(CHOPPED_K * math.log(65e6)), rel=3e-3)
+    assert parts["chopped"][1] == pytest.approx(math.sqrt(residual * (4e3 - 1.0)))
+    assert parts["chopped"][1] == pytest.approx(1.144e-6, rel=0.005)
+    assert parts["unchopped"][1] == pytest.approx(math.sqrt(UNCHOPPED_K * math.log(4e3)), rel=3e-3)
+    assert parts["unchopped"][0] == pytest.approx(math.sqrt(UNCHOPPED_K * math.log(65e6 / 4e3)), rel=3e-3)
+
+
+def test_swapped_chopped_and_unchopped_sources_give_another_slow_term():
+    chopped, unchopped = flicker_density(SWEEP, CHOPPED_K), flicker_density(SWEEP, UNCHOPPED_K)
+    detector = {"frequency": SWEEP, "band": 65e6, "chop_hz": CHOP_HZ}
+    right = noise.detector_flicker({**detector, "chopped": chopped, "unchopped": unchopped})
+    swapped = noise.detector_flicker({**detector, "chopped": unchopped, "unchopped": chopped})
+    assert swapped[1] > 5 * right[1]
+
+
+def test_the_detector_term_joins_its_parts():
+    chopped, unchopped = flicker_density(SWEEP, CHOPPED_K), flicker_density(SWEEP, UNCHOPPED_K)
+    detector = {"frequency": SWEEP, "band": 65e6, "chop_hz": CHOP_HZ, "chopped": chopped, "unchopped": unchopped}
+    parts = noise.detector_flicker_parts(SWEEP, chopped, unchopped, 65e6, CHOP_HZ)
+    decision, slow = noise.detector_flicker(detector)
+    assert slow == pytest.approx(math.hypot(parts["chopped"][1], parts["unchopped"][1]))
+    assert decision == pytest.approx(math.hypot(parts["chopped"][0], parts["unchopped"][0]))
 
 
 def test_a_faster_chop_leaves_less_residual():
-    flicker = 2e-11
-    _, slow = noise.detector_flicker(flicker, 1e9, chop_hz=128e3)
-    _, faster = noise.detector_flicker(flicker, 1e9, chop_hz=512e3)
-    assert faster == pytest.approx(slow / 2, rel=1e-3)
+    density = flicker_density(SWEEP, CHOPPED_K)
+    slow = noise.detector_flicker_parts(SWEEP, density, 0 * density, 1e8, chop_hz=128e3)["chopped"][1]
+    faster = noise.detector_flicker_parts(SWEEP, density, 0 * density, 1e8, chop_hz=512e3)["chopped"][1]
+    assert faster < slow / 1.9
 
 
 # TERMS
@@ -145,7 +230,8 @@ BAND, OUT = 70e6, 4e3
 WHITE = {"sensor": 9e-9, "ramp": 2e-11, "ratio": 1e-12, "threshold": 3e-9, "vcm": 20e-9, "vref": 1e-9}
 REF = {"vr": 0.11, "ki": 5e-6, "cs": 5e-12}
 POINT = {"rs": 4500.0, "gain": 0.87, "temp": 125.0, "u": 0.078}
-DETECTOR = {"band": BAND, "white": 20e-9, "flicker": 2e-11, "chop_hz": None}
+DETECTOR = {"band": BAND, "white": 20e-9, "frequency": FREQUENCY, "chopped": np.sqrt(2e-11 / FREQUENCY),
+            "unchopped": np.sqrt(1e-13 / FREQUENCY), "chop_hz": None}
 
 
 def inputs(vcm_interval=0.5e-6, transfer_ohm=4000.0, vcm_transfer=0.1):
@@ -165,7 +251,8 @@ def test_noise_terms_known_answers():
     corner = noise.reference_corner_hz(REF["vr"], REF["ki"])
     assert terms["kT/Cs"] == pytest.approx((math.sqrt(BOLTZMANN * 398.15 / 5e-12), 0.0))
     assert terms["detector white"] == pytest.approx((20e-9 * math.sqrt(BAND), 0.0))
-    assert terms["detector 1/f"] == pytest.approx(noise.detector_flicker(2e-11, BAND))
+    assert terms["detector 1/f"] == pytest.approx((math.sqrt(2.01e-11 * math.log(BAND / OUT)),
+                                                   math.sqrt(2.01e-11 * math.log(OUT))), rel=3e-3)
     assert terms["sensor"] == pytest.approx((white("sensor", OUT, BAND), 0.0), rel=1e-3)
     assert terms["ramp source"][0] == pytest.approx(4000.0 * white("ramp", OUT, BAND), rel=1e-3)
     assert terms["ramp source"][1] == pytest.approx(0.87 * 4500.0 * math.hypot(
@@ -196,7 +283,7 @@ def test_a_chopped_detector_moves_its_flicker_out_of_the_slow_term():
     ramp, island = inputs()
     plain = noise.noise_terms(POINT, REF, DETECTOR, ramp, island)["detector 1/f"]
     chopped = noise.noise_terms(POINT, REF, {**DETECTOR, "chop_hz": 128e3}, ramp, island)["detector 1/f"]
-    assert chopped[1] < plain[1] / 10
+    assert chopped[1] < plain[1] / 5
     assert chopped[0] > plain[0]
 
 

@@ -78,8 +78,8 @@ Each names its bench and corner, and the whole-modulator benches run at 2.5 kOhm
 | model_agreement | within 1 % of range | not built | not built | not built | pending |
 
 The resolution is an estimate from .noise and kT/C: the model bench runs five transfers of the first integrator
-with its detector (reltol 1e-5), the detector bench, the kI, Cs and ramp-noise runs and a `.noise` of the first
-integrator held at its crossing at the corner, then the loop equations and a sinc3 decimator at OSR 128 with the
+with its detector in each chopper state (reltol 1e-5), the detector bench, a `.noise` of the detector at fire,
+the kI, Cs and ramp-noise runs and a `.noise` of the first integrator held at its crossing at the corner, then the loop equations and a sinc3 decimator at OSR 128 with the
 block noise injected per decision and the slow in-band terms added to each output word. The noise terms are the
 budget's own (`benches/noise.py`). At tt the output carries 12.4 uV of in-band detector 1/f, 9.1 uV of detector
 white noise (139 uV a decision), 6.8 uV from the ramp source, 4.6 uV from the threshold and 4.5 uV from the
@@ -132,7 +132,7 @@ does not run the bench, because no row uses its figures.
 | term | measured by | reaches Z as |
 |---|---|---|
 | kT/Cs | Cs from an AC run of its own MIM units | per decision |
-| detector white, detector 1/f | `zcd` bench spectrum fitted as W^2 + K/f | W over the bench's band per decision; K/f from 4 kHz to the band per decision and from 1 Hz to 4 kHz at the output |
+| detector white, detector 1/f | `.noise` of the `zcd` bench's circuit at fire, held at its trip point; W fitted above 1 kHz, 1/f split by device into chopped (pair, mirror) and unchopped | W over the bench's band per decision; unchopped 1/f from 4 kHz to the band per decision and from 1 Hz to 4 kHz at the output; chopped 1/f from 1 Hz to the band per decision and its sampled residual at the output |
 | sensor | its own contribution across Rs in a `.noise` of int1 and the detector held at the crossing | per decision, 4 kHz to the detector band |
 | ramp source | the model bench's I and I - 4 kI spectra, and the held deck's transfer from O1 to across Rs | per decision through that transfer; G*Rs at the output |
 | threshold | .noise of the threshold net against VCM in the held deck | per decision above 4 kHz, at the output below |
@@ -163,9 +163,10 @@ Some terms are bounds rather than estimates:
 
 - The VREF row counts the noise of kI above the corner of Rref and its 0.1 uF as independent of the ramp
   current. Both come from NBIAS, so they partly cancel near that corner.
-- The detector's 1/f is extrapolated below 1 kHz, where the `zcd` bench's .noise starts. It is taken as chopped
-  at fs/8 only when XZCD1's CHOP port is wired to an output of the slot controller, and the chopped residual
-  (the 1/f at the odd harmonics of 128 kHz folded onto DC) is then the slow term.
+- The detector's 1/f is taken as chopped at fs/8 only when XZCD1's CHOP port is wired to an output of the slot
+  controller, and then only for the transistors inside both choppers. Their residual (the 1/f at every odd
+  line of 128 kHz up to the detector's band, sampled once a cycle) is the slow term, with the 1/f of the
+  tail, threshold stage and bias below 4 kHz.
 - The sensor and ramp terms are read across Rs without the charge sharing after the stop, which lowers them by
   a few % at Z.
 - Drift is taken against tt, as the budget of the architecture is written. A trim at 1.8 V and 27 C on the same

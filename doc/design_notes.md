@@ -430,8 +430,8 @@ NAME_uv (a decision), NAME_slow_uv and NAME_output_uv.
 |---|---|---|
 | kT/Cs | kT/Cs of the AC-measured Cs | none |
 | detector white | W over the detector band | none |
-| detector 1/f, unchopped | K/f from 4 kHz to the band | K/f from 1 Hz to 4 kHz |
-| detector 1/f, chopped at fs/8 | K/f from 1 Hz to the band | folded residual below |
+| detector 1/f, outside the chopper or unchopped | 4 kHz to the band | 1 Hz to 4 kHz |
+| detector 1/f, pair and mirror chopped at fs/8 | 1 Hz to the band | sampled residual below |
 | sensor | across Rs, from its own contribution in the held deck, 4 kHz to the band | none |
 | ramp source | ramp density times the held deck's transfer from O1 to across Rs | G*Rs times the I - 4 kI and ramp densities, as before |
 | threshold | VTH - VCM, 4 kHz to the band | VTH - VCM, 1 Hz to 4 kHz |
@@ -439,15 +439,28 @@ NAME_uv (a decision), NAME_slow_uv and NAME_output_uv.
 | VREF | VCM - VREF, 4 kHz to the band | u/Vr times VCM - VREF from the Rref corner to 4 kHz |
 
 The detector is taken as chopped exactly when the CHOP port of XZCD1 is wired to a port of XPH that a kit cell
-inside obelus_phases drives. A square-wave chopper at f_ch folds the 1/f density at its odd harmonics onto DC:
+inside obelus_phases drives. Its spectrum comes from a `.noise` run of the detector bench's circuit held at the
+DC trip point of fire (EN high, CHOP low), read at fire from 1 Hz to 200 MHz, so the threshold stage is
+included. ngspice's contribution of every device splits the 1/f in two. The transistors with a drain or
+source on drain_a or drain_b (the pair, the mirror and the mirror switches) are inside both choppers and
+count as chopped. Every other source (tail, threshold stage, NBIAS and NCASC) counts as unchopped slow noise.
+The white floor W is still fitted as W^2 + K/f above 1 kHz on the whole input spectrum.
 
-    S(0) = (8/pi^2) * sum over odd n with n*f_ch <= band of K/(n*f_ch) / n^2
+The decisions read the detector once a cycle, so the chopper is a sequence of period P = 8 decisions, four
+at +1 and four at -1. Its lines at m fs/8 have the power
 
-which tends to 7*zeta(3)/pi^2 * K/f_ch, about 0.85 K/f_ch. With K = (152 nV)^2 * 1 kHz and f_ch = 128 kHz the
-slow term falls from 13.8 to 0.78 uV over 1 Hz to 4 kHz (`tests/test_noise.py` holds both figures). The rule
-takes the whole fitted 1/f as chopped. A source of 1/f that is steered with the chopper rather than modulated by
-it, such as the offset current of the first redesign attempt, must be taken out of the detector bench's `.noise`
-and counted on its own, or the residual reads low.
+    |C_m|^2 = 4 / (P^2 sin^2(pi m / P)) for odd m, 0 for even m
+
+which repeats every 8 lines. Sampling folds the 1/f near k fs +- m fs/8 onto the same lines, so the density
+left near DC is
+
+    S_slow(0) = 2 * sum over odd m with m fs/8 <= band of |C_m|^2 * S(m fs/8)
+
+with S the one-sided density of the chopped transistors at the detector input, read on its sweep. For S = K/f
+the sum grows with log(band), where the old rule for a chopper in continuous time, (8/pi^2) * sum K/(n^3 f_ch),
+settles at 0.85 K/f_ch. `tests/test_noise.py` holds the weights against an FFT of the sequence, the known sums
+for one and four lines, white noise (2 W^2 band/fs with or without the chopper) and the ratio to the old rule
+(2.458 in power at a 65 MHz band, 1.903 at 10 MHz).
 
 The chopped path was run once on the cells of the first redesign attempt (branch `zcd`) in a scratch copy of
 this tree. The rule found CHOP1 on the controller's flop and took the detector as chopped at 128 kHz, the held
@@ -507,3 +520,52 @@ uV, and the range at Z 68.15 against 69.54 mV.
 The model now agrees with the budget, and resolution reads 0.45 to 0.67 bit lower than before at each corner. The
 detector's in-band 1/f is the largest term at every corner, and the threshold is the largest slow term after it
 (3.5 to 4.6 uV).
+
+### Chopped detector
+
+We reran the model on the chopped detector and met three failures:
+
+- **Chop residual without the sampled lines.** The residual kept only the lines of a chopper in continuous
+  time. The decisions sample the detector once a cycle, so the 1/f near every k fs +- m fs/8 up to the
+  detector's band lands on the chop lines, with weights that repeat every eight lines instead of falling as
+  1/m^2. With K/f this reads 2.39 times the old power at the 51 MHz band of the extracted detector at tt. Fix:
+  the sampled sum above, on the chopped transistors' own spectrum. That spectrum falls a little faster than
+  1/f (f S is 8.6e-11 V^2 at 1 Hz and 1.5e-11 V^2 at 1 MHz at tt), so the fitted K over-reads the chop lines
+  by about 25 % in power, and the residual at tt is 1.01 uV against 1.12 uV from the fit.
+- **Unchopped sources counted as chopped.** The detector bench reads its noise at pre, which leaves out the
+  threshold stage, and all of its 1/f was taken as chopped. The tail, NBIAS and NCASC reach pre unmodulated.
+  Fix: the `.noise` at fire described above. At tt the unchopped 1/f below 4 kHz is 0.21 uV from XM8, 0.13 uV
+  from XM11, 0.14 uV from the tail and 0.14 uV from the bias diodes, 0.32 uV in all.
+- **Transfers in one chopper state.** The transfer decks held CHOP low, so the detector offset of that state
+  went into u. Fix: every sensor value runs its transfer deck twice, with CHOP held low and high, from the same
+  start, and u and the reference gain are their means. A first try that toggled CHOP in s7 between two pairs of
+  transfers in one deck read a split that grew with Rs (-0.14 to +0.26 mV at tt with no mismatch), because the
+  second pair starts 2u higher on the integrator. The model prints the mean split as chop_split_mv. With
+  mismatch at tt (`--samples 3`, run in `build/model-mc-tt`) it is -2.48, -5.98 and +0.10 mV at Z. The
+  detector bench draws its own mismatch, which differs from the transfer deck's for the same seed, so only the
+  transfer decks' split is used.
+
+Each figure before and after (`signoff sim signoff/obelus.toml model --corner C --samples 0`, runs in
+`build/model-before-C` and `build/model-C`, obelus_int1 and obelus_zcd on their extraction):
+
+| figure | tt | ss_1v62_m40 | ff_1v98_125 |
+|---|---|---|---|
+| detector 1/f slow, before | 0.728 uV | 0.687 uV | 0.807 uV |
+| chopped residual, after | 1.006 uV | 1.017 uV | 1.041 uV |
+| unchopped slow, after | 0.320 uV | 0.273 uV | 0.582 uV |
+| detector 1/f slow, after | 1.056 uV | 1.053 uV | 1.192 uV |
+| detector 1/f per decision, before and after | 18.8 and 23.0 uV | 17.7 and 21.2 uV | 20.9 and 25.7 uV |
+| detector 1/f at the output, before and after | 1.43 and 1.84 uV | 1.35 and 1.74 uV | 1.59 and 2.06 uV |
+| detector white, before and after | 15.76 and 15.77 nV/rtHz | 15.12 and 15.12 nV/rtHz | 20.20 and 20.22 nV/rtHz |
+| slow total, before and after | 4.36 and 4.43 uV | 4.87 and 4.93 uV | 3.92 and 4.02 uV |
+| noise at the output, before and after | 11.44 and 11.50 uV | 9.63 and 9.69 uV | 13.38 and 13.45 uV |
+| chop_split_mv, after | 0.008 mV | -0.178 mV | 0.066 mV |
+| offset_mv, before and after | -4.488 and -4.472 | -1.167 and -1.235 | -7.867 and -7.829 |
+| inl_pct, before and after | 0.0268 and 0.0278 | 0.0353 and 0.0344 | 0.0475 and 0.0473 |
+| resolution_bits, before and after | 10.767 and 10.764 | 10.983 and 10.978 | 10.524 and 10.521 |
+| CPU time of one run, before and after | 95 and 169 s | 94 and 159 s | 113 and 182 s |
+
+The other terms did not change. The per-decision 1/f rose because it is now integrated on the spectrum from
+1 Hz, where the fit took K/f from 1 kHz. The corrected slow term stays far below the threshold's (3.5 to
+4.6 uV), so resolution moves by 0.01 bit at most. The second transfer deck at each sensor value costs about
+50 CPU-seconds a run, and the trip sweeps and `.noise` at fire about 10.
