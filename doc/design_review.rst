@@ -293,13 +293,19 @@ switches, leakage and .noise at ``fire``).
        threshold stage, the tail and NBIAS are not modulated by the chopper but were counted as chopped
        (detector slow term 1.18 against 0.72 uV at tt).
      - moderate
-     - CHOPMODEL_FIX
+     - The model reads the detector's noise at ``fire`` at its DC trip point, takes the chopped residual
+       from the sampled chopper's lines (weights 4/(P^2 sin^2(pi m/P)) for P = 8 and odd m, with the
+       aliases of the sweep's own spectrum up to the band), and counts the tail, the threshold stage and the
+       bias devices as unchopped slow noise. Detector slow term 1.06, 1.05 and 1.19 uV at tt, ss and ff
+       (0.73, 0.69 and 0.81 before); resolution moves by 0.005 bit at most.
      - ``tests/test_noise.py``, ``model``
    * - 4
      - The model's transfers hold the chopper in one state. With mismatch the two states' offsets differ by up
        to 7.4 mV (seeds 1 to 3 at tt), which the loop averages and a one-state transfer does not.
      - minor
-     - CHOPMODEL_STATES
+     - Each transfer runs in both chopper states from the same start, and the model takes the mean of the two
+       (``chop_split_mv`` prints their difference: -2.48, -5.98 and +0.10 mV on mismatch samples 1 to 3 at
+       tt).
      - ``model`` (mismatch samples)
    * - 5
      - Power at tt is 195.3 uW (162.8 before), 16 uW of it from the second detector's larger tail with its
