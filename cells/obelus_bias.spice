@@ -36,7 +36,7 @@ XCncasc NCASC VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; about 2 pF
 * KI SOURCE INTO VCM THROUGH THE THRESHOLD RESISTOR
 * The detector's overshoot does not move with supply, so its threshold offset is kI through a resistor
 * rather than a divider tap. The same current then flows on through Rref.
-XRvth VTH VCM VSS sky130_fd_pr__res_high_po w=1 l=16.5 ; 5.7 kOhm, VTH = VCM + 28.7 mV at 27 C, centres the mean at 2.5 kOhm
+XRvth VTH VCM VSS sky130_fd_pr__res_high_po w=1 l=21.05 ; 7.2 kOhm, VTH = VCM + 36 mV at 27 C, centres the mean at 2.5 kOhm with the drawn detector's overshoot
 Cwire_pbias PBIAS VDD 10f ; wire to the copies
 Cwire_pcasc PCASC VDD 10f ; wire to the copies
 XMki1 ki_mid PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; eight copies of the quarter-unit reference

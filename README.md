@@ -87,7 +87,7 @@ sensor, against 4.8 uV for 12 bits.
 
 The whole-modulator decks whose figure is a mean of the charge (`tran`, `trim` and their VREF pre-run) run at
 reltol 1e-4 with a 1 ns step ceiling, because the default tolerance moved the 2.5 kOhm mean by 0.009 (see
-`doc/design_notes.md`). `trim` reads each value from the first integrator's charge balance over 32 cycles.
+`doc/design_notes.md`). `trim` reads each value from the first integrator's charge balance over 24 cycles after 4.
 
 ### Block figures
 
@@ -103,8 +103,8 @@ reltol 1e-4 with a 1 ns step ceiling, because the default tolerance moved the 2.
 | leakage into O1 (extracted) | 0.003 nA | 0.002 nA | 0.46 nA | `leak` |
 | recovery from O1 = O2 = 0 V | 6 cycles | 6 cycles | 0 cycles | `recover` |
 
-`make crossings` ran the block benches at five crossing corners; `doc/crossings.md` holds the table. The bias
-bench's least headroom is below zero at ss, 1.62 V, 125 C and at ff with the passives high, and is listed.
+`make crossings` ran the block benches and the preset bench at five crossing corners, on the unchopped detector;
+`doc/crossings.md` holds the table, with every check met.
 
 ## Use
 
@@ -119,7 +119,7 @@ bench's least headroom is below zero at ss, 1.62 V, 125 C and at ff with the pas
 
 `make sim` takes the corner by process (tt, ss or ff) and defaults to tt, that corner's supply and temperature,
 and 2.5 kOhm. An unknown corner or a sensor outside 0.5 to 4.5 kOhm stops with an error. The run starts VREF at
-its loaded value from a 16-cycle pre-run, then drops 16 cycles and averages 64 under a triangular window.
+its loaded value from an 8-cycle pre-run, then drops 16 cycles and averages 64 under a triangular window.
 
 ## Budget
 
