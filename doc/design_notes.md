@@ -607,8 +607,8 @@ kT/Cs 2.3 uV, 20.2 uV in all against 4.8 uV for 12.0 bits. Its detector check ag
 still counts the detector's 1/f unchopped. Without it the total would be 14.4 uV, about 10.4 bits, with the
 white term the largest.
 
-The `.noise` run holds one state, so its 1/f is the unchopped one. The present model still counts that 1/f as
-white noise a decision, which is why its resolution barely moves (10.67, 10.86 and 10.37 bit before). The
+The `.noise` run holds one state, so its 1/f is the unchopped one. The model of that time still counted that 1/f
+as white noise a decision, which is why its resolution barely moved (10.67, 10.86 and 10.37 bit before). The
 white density falls by the square root of the tail current at tt and ff. At ss the input switches, whose
 on-resistance is highest there, add about as much as the larger tail removes.
 
@@ -648,3 +648,22 @@ smaller overshoot raises the reading, and the drift is +0.66 % of range (+0.11 %
 `build/trim-ff_1v98_125`, 69 CPU-minutes). The trim and
 transient windows hold whole chopper periods (24 cycles from cycle 4 and 64 from cycle 16), so a chopped offset averages out
 of the trim readings and, up to the weights of the triangular window, out of the mean.
+
+### Drawn and adopted
+
+The chopper was then drawn into obelus_zcd (see the detector's layout above), and every modulator row now
+simulates that extraction. Its wiring on pre and the drains slows the detector to 9.81, 11.17 and 9.25 ns at tt,
+ss_1v62_m40 and ff_1v98_125, with delta at 33.3, 38.0 and 31.4 mV (`zcd` bench, CHOP low). With the model's
+chopped terms (sampled chopper lines, unchopped sources read at fire, transfers in both states) it reads 10.76,
+10.98 and 10.52 bit, against 10.12, 10.18 and 9.92 for the unchopped detector under the same model, so we
+adopted it. It stays 1.2 to 1.5 bit short of the resolution row, which is unmet after three recorded attempts.
+
+- **Mean low with the drawn detector.** The charge-balanced reading at 2.5 kOhm fell to 0.6666 (`make
+  linearity`, reltol 3e-5), below the 0.67 of the mean row, because the extraction's overshoot is 7.3 mV larger
+  than the schematic's and the threshold offset was centred on the schematic. The reading moves by about -0.0045
+  for each mV of overshoot. Fix: the threshold resistor grows from 16.5 to 21.05 um, so VTH - VCM is 36.1 mV at
+  tt (28.7 before). The trim bench on the drawn detector, before that change, read -1.30 % of range at
+  ss_1v62_m40 and +1.40 % at ff_1v98_125.
+- **Linearity sweep before the re-centring.** `make linearity` ran with the old threshold resistor. A threshold
+  offset moves every reading of the sweep by the same amount, so its deviation from the line (0.042 % of range
+  against the model's 0.028 %) stands, and the sweep was not rerun.
