@@ -147,17 +147,17 @@ A seeded transient (40 ramps of the detector bench with a PWL white noise of the
 its input) checks the detector's per-decision noise from the spread of the firing time times the slope. It agrees
 with .noise within 20 % at tt (ratio 1.085), ss (0.960) and ff (1.023), so the table keeps the .noise figures.
 
-Figures of this design at ff, 1.98 V, 125 C (`make budget CORNER=ff`, obelus_int1 on its extraction):
+Figures of this design at ff, 1.98 V, 125 C (`make budget CORNER=ff_1v98_125`, obelus_int1 and obelus_zcd on
+their extraction, before the threshold resistor was re-centred):
 
 | part | total | largest terms |
 |---|---|---|
-| noise at the output | 20.6 uV (9.90 bit) | detector 1/f 13.8, detector white 11.8, ramp source 6.8, sensor 5.2, threshold 4.2 uV |
-| nonlinearity, sum of magnitudes | 28.4 uV (0.042 % of range) | reference charge by bit pair 22.9 uV |
-| drift from tt, sum of magnitudes | 3.9 mV (5.6 % of range) | threshold offset -2.37 mV (the res corner of its resistor), Cs load on Rref' -0.58 mV, G -0.49 mV, delta -0.32 mV |
+| noise at the output | 13.5 uV (10.51 bit) | detector white 9.7 (149 uV a decision), ramp source 6.1, sensor 4.7, threshold 4.2 (3.5 of it slow), kT/Cs 2.3, detector 1/f 2.1 uV |
+| nonlinearity, sum of magnitudes | 28.9 uV (0.043 % of range) | reference charge by bit pair 23.4 uV |
+| drift from tt, sum of magnitudes | 5.5 mV (8.0 % of range) | threshold offset -2.37 mV, overshoot delta +1.93 mV, Cs load on Rref' -0.57 mV, G -0.50 mV |
 
-The model prints the same terms, each at the sensor value where it is largest, and reads 9.92 bit at ff. Its
-ramp and VREF slow terms are 1 to 2 % higher, because it takes G from its own transfers (0.867) where the budget takes
-it from the `gain` bench (0.851).
+The seeded transient check of the detector reads 172.0 uV a decision against 148.7 uV from .noise (ratio
+1.16). The model prints the same terms, each at the sensor value where it is largest.
 
 Some terms are bounds rather than estimates:
 
@@ -198,11 +198,11 @@ Layout notes are in `doc/design_notes.md`.
 ## Pending
 
 `signoff/pending` lists every row that is not met, with its figure and reason, and every part of the
-specification that is not built yet. CI prints it on every run. Not met yet: resolution at every corner (9.9 to
-10.2 bits against 12, with the fast detector the largest term) and model_agreement (not built). Not built yet:
-a low-noise first detector (a first attempt was not adopted), the decimator with its flow, the detector-tail
-fault and the datasheet. The crossings leave the bias bench's least headroom below
-zero at two corners, and the unit's output resistance at ff is under its target.
+specification that is not built yet. CI prints it on every run. Not met: resolution at every corner (10.5 to
+11.0 bits against 12 after three recorded attempts, with the detector's white noise through its wide band, the
+ramp source, the sensor and the threshold's slow floor the largest terms). Not built yet: model_agreement, the
+decimator with its flow and fault, the detector-tail fault (it must move the resolution past its limit, which
+is not met) and the datasheet.
 
 CI took 2754 s on eight cores on a clean clone of this design, with an empty HOME, against the 30 minutes
 aimed at; the spec check alone took 2292 s, most of it the charge-accurate `tran` and `trim` runs and the 16

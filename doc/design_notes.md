@@ -662,8 +662,11 @@ adopted it. It stays 1.2 to 1.5 bit short of the resolution row, which is unmet 
   linearity`, reltol 3e-5), below the 0.67 of the mean row, because the extraction's overshoot is 7.3 mV larger
   than the schematic's and the threshold offset was centred on the schematic. The reading moves by about -0.0045
   for each mV of overshoot. Fix: the threshold resistor grows from 16.5 to 21.05 um, so VTH - VCM is 36.1 mV at
-  tt (28.7 before). The trim bench on the drawn detector, before that change, read -1.30 % of range at
-  ss_1v62_m40 and +1.40 % at ff_1v98_125.
+  tt (28.7 before). The clean-clone CI run then read a mean of 0.7027. The trim bench on the drawn detector read
+  -1.30 % of range at ss_1v62_m40 and +1.40 % at ff_1v98_125 before that change, and 1.94 and 2.03 % after it
+  (CI run), so the threshold's own drift with temperature outweighs the overshoot it now cancels. The larger
+  resistor also raises the threshold's slow noise in the same ratio, to 5.1, 5.8 and 4.3 uV at the output at tt,
+  ss and ff, and the resolution falls by 0.05, 0.19 and 0.05 bit to 10.71, 10.79 and 10.48 bit.
 - **Linearity sweep before the re-centring.** `make linearity` ran with the old threshold resistor. A threshold
   offset moves every reading of the sweep by the same amount, so its deviation from the line (0.042 % of range
   against the model's 0.028 %) stands, and the sweep was not rerun.
