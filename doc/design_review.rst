@@ -233,9 +233,11 @@ given.
    * - 9
      - CI takes 53 minutes.
      - moderate
-     - KLU in the whole-modulator decks, one VREF pre-run per condition in ``trim``, no trim run at tt, and
-       ``tran`` at tt alone. Still open: the charge-accurate decks cost more, and a clean-clone CI run of this
-       design took 2754 s.
+     - KLU in the whole-modulator decks, one VREF pre-run per condition in ``trim``, no trim run at tt,
+       ``tran`` at tt alone, an 8-cycle pre-run, trim readings of 24 cycles after 4 (the charge balance reads
+       the same mean within 0.0002), the block benches beside ``signoff run``, and every deck but ``tran``'s at
+       a lower CPU priority. Still open: a clean-clone CI run took 2414 s (2754 before), with ``tran``'s 80
+       charge-accurate cycles on the extracted chopped detector as the longest chain (30 CPU-minutes).
      - CI
    * - 10
      - The phases bench at ss lists 16 late samples.
@@ -254,8 +256,8 @@ given.
 Review of the chopped first detector
 ------------------------------------
 
-The chopped detector was reviewed on its schematic before it was drawn, by a reviewer who had no part in it and
-worked from the netlist, the budget and its own runs (``zcd``, ``phases``, ``model`` and ``budget`` at the three
+The chopped detector was reviewed on its schematic while its layout was being drawn, by a reviewer who had no
+part in it and worked from the netlist, the budget and its own runs (``zcd``, ``phases``, ``model`` and ``budget`` at the three
 corners, ``tran`` at tt, ``trim`` at ss_1v62_m40, and hand decks for the toggle charge, the clamp of the input
 switches, leakage and .noise at ``fire``).
 

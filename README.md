@@ -55,56 +55,68 @@ virtual ground Z1, so no switch resistance is read as sensor resistance.
 
 ## Results
 
-Figures below are from this design, from one `signoff run` of `signoff/obelus.toml` (the whole modulator, with
-obelus_int1 simulated from its extracted layout and every other block from its schematic) and one `make blocks`.
-The specification rows were run before obelus_zcd was drawn. With its extraction the model reads 10.78 bit at tt
-(10.67 on the schematic), and the preset bench at ss reads a margin of 274.3 mV and a slack of 163.1 ns.
-Each names its bench and corner, and the whole-modulator benches run at 2.5 kOhm unless said otherwise.
+The figures in the first column of each corner come from one clean-clone CI run of this design (`.ci/run`, 2414 s):
+`signoff run signoff/obelus.toml` runs the whole modulator with obelus_int1 and obelus_zcd simulated from their
+extracted layouts and every other block from its schematic, and the block benches run beside it. The figures
+marked "schematic" come from `signoff sim ... --schematic` runs of the same benches on the same design, with
+every block on its schematic. signoff's own table labels every row of this configuration "on the schematic",
+because the configuration is of kind models; its netlists carry the two extractions. The whole-modulator
+benches run at 2.5 kOhm unless said otherwise.
 
 ### Specification rows
 
 | row | limit | tt, 1.8 V, 27 C | ss, 1.62 V, -40 C | ff, 1.98 V, 125 C | run |
 |---|---|---|---|---|---|
-| mean_2k5 (transistors) | 0.67 to 0.73 | 0.706 | | | `tran`, reltol 1e-4 |
-| power (transistors) | below 250 uW | 162.8 uW | | | `tran` |
-| preset_margin (transistors) | at least 50 mV | 308.4 mV | 282.0 mV | 299.2 mV | `preset` |
-| ramp_crossing (transistors) | at least 0 ns | 157.2 ns | 160.3 ns | 151.3 ns | `preset` |
-| trim_drift (transistors) | at most 3 % of range | its own trim condition | 2.36 % | 0.11 % | `trim`, charge-balanced readings |
-| startup (transistors) | at most 20 us | 10.3 us | 12.4 us | 7.6 us | `startup` |
-| resolution (model) | at least 12 bit | 10.12 bit (unmet) | 10.18 bit (unmet) | 9.92 bit (unmet) | `model` |
-| nonlinearity (model) | at most 0.1 % of range | 0.021 % | 0.036 % | 0.033 % | `model` |
-| gain error, untrimmed (model) | stretch, within 3 % | -1.50 % | 0.12 % | -3.03 % | `model` |
-| gain error over 16 mismatch samples (model) | stretch, within 3 % | -1.87 to -1.17 % | | | `model`, fixed seeds |
+| mean_2k5 (transistors) | 0.67 to 0.73 | 0.7027 (schematic SCH_MEAN) | | | `tran`, reltol 1e-4 |
+| power (transistors) | below 250 uW | 196.9 uW (schematic SCH_POWER) | | | `tran` |
+| preset_margin (transistors) | at least 50 mV | 273.1 mV (SCH_PM_TT) | 295.2 mV (SCH_PM_SS) | 284.4 mV (SCH_PM_FF) | `preset` |
+| ramp_crossing (transistors) | at least 0 ns | 138.8 ns (SCH_RC_TT) | 166.6 ns (SCH_RC_SS) | 147.5 ns (SCH_RC_FF) | `preset` |
+| trim_drift (transistors) | at most 3 % of range | its own trim condition | 1.94 % (SCH_TD_SS) | 2.03 % (SCH_TD_FF) | `trim`, charge-balanced readings |
+| startup (transistors) | at most 20 us | 10.3 us | 12.4 us | 7.6 us | `startup`, obelus_bias on its schematic |
+| resolution (model) | at least 12 bit | 10.71 bit (SCH_RES_TT) | 10.79 bit (SCH_RES_SS) | 10.48 bit (SCH_RES_FF) | `model`, unmet |
+| nonlinearity (model) | at most 0.1 % of range | 0.028 % (SCH_INL_TT) | 0.025 % (SCH_INL_SS) | 0.047 % (SCH_INL_FF) | `model` |
+| gain error, untrimmed (model) | stretch, within 3 % | -1.85 % | -0.37 % | -3.44 % | `model` |
+| gain error over 16 mismatch samples (model) | stretch, within 3 % | -2.21 to -1.52 % | | | `model`, fixed seeds |
 | model_agreement | within 1 % of range | not built | not built | not built | pending |
 
-The resolution is an estimate from .noise and kT/C: the model bench runs five transfers of the first integrator
-with its detector in each chopper state (reltol 1e-5), the detector bench, a `.noise` of the detector at fire,
-the kI, Cs and ramp-noise runs and a `.noise` of the first integrator held at its crossing at the corner, then the loop equations and a sinc3 decimator at OSR 128 with the
-block noise injected per decision and the slow in-band terms added to each output word. The noise terms are the
-budget's own (`benches/noise.py`). At tt the output carries 12.4 uV of in-band detector 1/f, 9.1 uV of detector
-white noise (139 uV a decision), 6.8 uV from the ramp source, 4.6 uV from the threshold and 4.5 uV from the
-sensor, against 4.8 uV for 12 bits.
+Schematic figures are in parentheses. The resolution is an estimate from .noise and kT/C: the model bench runs
+five transfers of the first integrator with its detector in each chopper state (reltol 1e-5), the detector
+bench, a `.noise` of the detector at fire, the kI, Cs and ramp-noise runs and a `.noise` of the first integrator
+held at its crossing at the corner, then the loop equations and a sinc3 decimator at OSR 128 with the block
+noise injected per decision and the slow in-band terms added to each output word. The noise terms are the
+budget's own (`benches/noise.py`). At ff the output carries 9.7 uV of detector white noise (197 uV a decision in
+all), 6.1 uV from the ramp source, 5.1 uV from the threshold (4.3 uV of it slow), 4.7 uV from the sensor,
+2.3 uV of kT/Cs and 2.1 uV of chopped detector 1/f, against 4.9 uV for 12 bits (CI run).
 
 The whole-modulator decks whose figure is a mean of the charge (`tran`, `trim` and their VREF pre-run) run at
 reltol 1e-4 with a 1 ns step ceiling, because the default tolerance moved the 2.5 kOhm mean by 0.009 (see
 `doc/design_notes.md`). `trim` reads each value from the first integrator's charge balance over 24 cycles after 4.
 
+`make linearity` read the whole modulator at five sensor values at tt with both drawn blocks extracted
+(`doc/linearity.md`): 0.042 % of range from the best line, against the model's 0.028 %, with an untrimmed gain
+error of -5.75 % against the model's -1.87 %. It ran before the threshold resistor was re-centred, which moves
+every reading by the same offset, and it was not rerun.
+
 ### Block figures
+
+From the block benches of the CI run, with obelus_int1 and obelus_zcd extracted.
 
 | figure | tt | ss, 1.62 V, -40 C | ff, 1.98 V, 125 C | run |
 |---|---|---|---|---|
-| sampling gain G (extracted obelus_int1) | 0.861 | 0.869 | 0.851 | `gain` |
+| sampling gain G (extracted obelus_int1) | 0.858 | 0.863 | 0.848 | `gain` |
 | detector delay t_d (extracted obelus_zcd, CHOP low) | 9.81 ns | 11.17 ns | 9.25 ns | `zcd` |
 | overshoot delta (extracted obelus_zcd, CHOP low) | 33.3 mV | 38.0 mV | 31.4 mV | `zcd` |
-| detector tail current while active | 30.3 uA | 31.6 uA | 29.0 uA | `zcd` |
+| detector tail current while active | 30.1 uA | 31.4 uA | 28.9 uA | `zcd` |
+| detector input noise a decision (one chopper state) | 118 uV | 106 uV | 151 uV | `zcd` |
 | VCM | 0.882 V | 0.794 V | 0.973 V | `bias` |
 | kI * Rref, unloaded | 125.0 mV | 125.0 mV | 125.1 mV | `bias` |
-| least stack headroom (Vds - Vdsat) | 19.6 mV | 12.5 mV | 7.6 mV | `bias` |
+| least stack headroom (Vds - Vdsat), test unit at 0.45 V | 39.1 mV | 60.0 mV | 12.1 mV | `bias` |
+| unit output resistance at 0.9 V | 120 MOhm | 232 MOhm | 47 MOhm | `bias` |
 | leakage into O1 (extracted) | 0.003 nA | 0.002 nA | 0.46 nA | `leak` |
-| recovery from O1 = O2 = 0 V | 6 cycles | 6 cycles | 0 cycles | `recover` |
+| recovery from O1 = O2 = 0 V | 0 cycles | 6 cycles | 0 cycles | `recover` |
 
-`make crossings` ran the block benches and the preset bench at five crossing corners, on the unchopped detector;
-`doc/crossings.md` holds the table, with every check met.
+`make crossings` ran the block benches and the preset bench at five crossing corners; `doc/crossings.md` holds
+the table, with every check met.
 
 ## Use
 
@@ -204,9 +216,9 @@ ramp source, the sensor and the threshold's slow floor the largest terms). Not b
 decimator with its flow and fault, the detector-tail fault (it must move the resolution past its limit, which
 is not met) and the datasheet.
 
-CI took 2754 s on eight cores on a clean clone of this design, with an empty HOME, against the 30 minutes
-aimed at; the spec check alone took 2292 s, most of it the charge-accurate `tran` and `trim` runs and the 16
-mismatch samples of `model`.
+CI took 2414 s on eight cores on a clean clone of this design, with an empty HOME, against the 30 minutes
+aimed at. The spec check took 2056 s. Its longest chain is `tran` at tt, whose 80 charge-accurate cycles took
+30 CPU-minutes on a core of their own, and the preset fault took 258 s after it.
 
 ## Notes
 
