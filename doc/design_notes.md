@@ -379,7 +379,8 @@ the bias bench's test unit carry an always-on copy of a unit's share of that swi
   the lowest O1 of a whole cycle, which O1 reaches only at slots 0.5 and 6 while the ramp is steered to VDD.
   The preset bench now prints the lowest output inside each ramp window: O1 at 0.47 V (ss, 1.62 V, 125 C),
   0.59 V (ss_1v62_m40), 0.62 V (ff, 1.62 V, 125 C) and 0.67 V (ff_1v98_125, passives high), and O2 at
-  0.66 V or more. Fix: the test drain sits at 0.45 V. The least headroom there is 34 mV at ss, 1.62 V,
+  0.66 V or more, all with the unchopped detector. With the chopped detector drawn the CI run reads O1 at 0.57 V
+  and O2 at 0.49 V (tt) as the lowest. Fix: the test drain sits at 0.45 V. The least headroom there is 34 mV at ss, 1.62 V,
   125 C and 23 mV at ff with the passives high (single operating points of the bias bench).
 
 ## First detector, first redesign attempt (not adopted)
