@@ -67,19 +67,20 @@ benches run at 2.5 kOhm unless said otherwise.
 
 | row | limit | tt, 1.8 V, 27 C | ss, 1.62 V, -40 C | ff, 1.98 V, 125 C | run |
 |---|---|---|---|---|---|
-| mean_2k5 (transistors) | 0.67 to 0.73 | 0.7027 (schematic SCH_MEAN) | | | `tran`, reltol 1e-4 |
-| power (transistors) | below 250 uW | 196.9 uW (schematic SCH_POWER) | | | `tran` |
-| preset_margin (transistors) | at least 50 mV | 273.1 mV (SCH_PM_TT) | 295.2 mV (SCH_PM_SS) | 284.4 mV (SCH_PM_FF) | `preset` |
-| ramp_crossing (transistors) | at least 0 ns | 138.8 ns (SCH_RC_TT) | 166.6 ns (SCH_RC_SS) | 147.5 ns (SCH_RC_FF) | `preset` |
-| trim_drift (transistors) | at most 3 % of range | its own trim condition | 1.94 % (SCH_TD_SS) | 2.03 % (SCH_TD_FF) | `trim`, charge-balanced readings |
+| mean_2k5 (transistors) | 0.67 to 0.73 | 0.7027 (schematic 0.7301, above the row) | | | `tran`, reltol 1e-4 |
+| power (transistors) | below 250 uW | 196.9 uW (schematic 195.2 uW) | | | `tran` |
+| preset_margin (transistors) | at least 50 mV | 273.1 mV (332.8) | 295.2 mV (285.3) | 284.4 mV (357.5) | `preset` |
+| ramp_crossing (transistors) | at least 0 ns | 138.8 ns (159.9) | 166.6 ns (161.0) | 147.5 ns (159.3) | `preset` |
+| trim_drift (transistors) | at most 3 % of range | its own trim condition | 1.94 % (0.73) | 2.03 % (1.11) | `trim`, charge-balanced readings |
 | startup (transistors) | at most 20 us | 10.3 us | 12.4 us | 7.6 us | `startup`, obelus_bias on its schematic |
-| resolution (model) | at least 12 bit | 10.71 bit (SCH_RES_TT) | 10.79 bit (SCH_RES_SS) | 10.48 bit (SCH_RES_FF) | `model`, unmet |
-| nonlinearity (model) | at most 0.1 % of range | 0.028 % (SCH_INL_TT) | 0.025 % (SCH_INL_SS) | 0.047 % (SCH_INL_FF) | `model` |
+| resolution (model) | at least 12 bit | 10.71 bit (10.56) | 10.79 bit (10.41) | 10.48 bit (10.36) | `model`, unmet |
+| nonlinearity (model) | at most 0.1 % of range | 0.028 % (0.027) | 0.025 % (0.024) | 0.047 % (0.039) | `model` |
 | gain error, untrimmed (model) | stretch, within 3 % | -1.85 % | -0.37 % | -3.44 % | `model` |
 | gain error over 16 mismatch samples (model) | stretch, within 3 % | -2.21 to -1.52 % | | | `model`, fixed seeds |
 | model_agreement | within 1 % of range | not built | not built | not built | pending |
 
-Schematic figures are in parentheses. The resolution is an estimate from .noise and kT/C: the model bench runs
+Schematic figures are in parentheses. The threshold resistor is centred on the drawn detector, whose overshoot
+is 7.3 mV larger than its schematic's, so the schematic's mean sits 0.0001 above the row. The resolution is an estimate from .noise and kT/C: the model bench runs
 five transfers of the first integrator with its detector in each chopper state (reltol 1e-5), the detector
 bench, a `.noise` of the detector at fire, the kI, Cs and ramp-noise runs and a `.noise` of the first integrator
 held at its crossing at the corner, then the loop equations and a sinc3 decimator at OSR 128 with the block
