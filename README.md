@@ -116,8 +116,8 @@ From the block benches of the CI run, with obelus_int1 and obelus_zcd extracted.
 | leakage into O1 (extracted) | 0.003 nA | 0.002 nA | 0.46 nA | `leak` |
 | recovery from O1 = O2 = 0 V | 0 cycles | 6 cycles | 0 cycles | `recover` |
 
-`make crossings` ran the block benches and the preset bench at five crossing corners; `doc/crossings.md` holds
-the table, with every check met.
+`make crossings` ran the block benches and the preset bench at five crossing corners on this design;
+`doc/crossings.md` holds the table, with every check met.
 
 ## Use
 

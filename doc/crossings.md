@@ -52,11 +52,11 @@ passives at the opposite corner to the transistors. A figure that is missing cou
 | phases | ss_1v62_m40_passives_low | glitches | 0 | == 0 | met |
 | phases | ff_1v98_125_passives_high | errors | 0 | == 0 | met |
 | phases | ff_1v98_125_passives_high | glitches | 0 | == 0 | met |
-| gain | ff_1v62_125 | g | 0.8456 | >= 0.8 | met |
-| gain | ss_1v62_125 | g | 0.8661 | >= 0.8 | met |
-| gain | ff_1v98_m40 | g | 0.8524 | >= 0.8 | met |
-| gain | ss_1v62_m40_passives_low | g | 0.8556 | >= 0.8 | met |
-| gain | ff_1v98_125_passives_high | g | 0.8666 | >= 0.8 | met |
+| gain | ff_1v62_125 | g | 0.8429 | >= 0.8 | met |
+| gain | ss_1v62_125 | g | 0.8636 | >= 0.8 | met |
+| gain | ff_1v98_m40 | g | 0.8497 | >= 0.8 | met |
+| gain | ss_1v62_m40_passives_low | g | 0.8523 | >= 0.8 | met |
+| gain | ff_1v98_125_passives_high | g | 0.8644 | >= 0.8 | met |
 | leak | ff_1v62_125 | leak_o1_na | -0.4585 | < 1 | met |
 | leak | ff_1v62_125 | leak_z2_na | 0.01804 | < 1 | met |
 | leak | ss_1v62_125 | leak_o1_na | -0.3965 | < 1 | met |
@@ -72,15 +72,15 @@ passives at the opposite corner to the transistors. A figure that is missing cou
 | startup | ff_1v98_m40 | settle_us | 9.355 | <= 20 | met |
 | startup | ss_1v62_m40_passives_low | settle_us | 9.647 | <= 20 | met |
 | startup | ff_1v98_125_passives_high | settle_us | 7.48 | <= 20 | met |
-| preset | ff_1v62_125 | margin_mv | 270.6 | >= 50 | met |
-| preset | ff_1v62_125 | slack_ns | 173.5 | >= 0 | met |
-| preset | ss_1v62_125 | margin_mv | 296.6 | >= 50 | met |
-| preset | ss_1v62_125 | slack_ns | 162.6 | >= 0 | met |
-| preset | ff_1v98_m40 | margin_mv | 341.1 | >= 50 | met |
-| preset | ff_1v98_m40 | slack_ns | 159.3 | >= 0 | met |
-| preset | ss_1v62_m40_passives_low | margin_mv | 262.7 | >= 50 | met |
-| preset | ss_1v62_m40_passives_low | slack_ns | 180.5 | >= 0 | met |
-| preset | ff_1v98_125_passives_high | margin_mv | 372 | >= 50 | met |
-| preset | ff_1v98_125_passives_high | slack_ns | 141.5 | >= 0 | met |
+| preset | ff_1v62_125 | margin_mv | 288.1 | >= 50 | met |
+| preset | ff_1v62_125 | slack_ns | 173.4 | >= 0 | met |
+| preset | ss_1v62_125 | margin_mv | 299.5 | >= 50 | met |
+| preset | ss_1v62_125 | slack_ns | 159.9 | >= 0 | met |
+| preset | ff_1v98_m40 | margin_mv | 380.5 | >= 50 | met |
+| preset | ff_1v98_m40 | slack_ns | 162.8 | >= 0 | met |
+| preset | ss_1v62_m40_passives_low | margin_mv | 265.9 | >= 50 | met |
+| preset | ss_1v62_m40_passives_low | slack_ns | 179.5 | >= 0 | met |
+| preset | ff_1v98_125_passives_high | margin_mv | 362.4 | >= 50 | met |
+| preset | ff_1v98_125_passives_high | slack_ns | 131.7 | >= 0 | met |
 
 0 checks missed.
