@@ -95,15 +95,20 @@ def cell_ports(netlist, cell):
     return [word.lower() for word in subcircuit_lines(netlist, cell)[0].split(";")[0].split()[2:]]
 
 
-def port_net(netlist, instances, instance, cell, port):
-    """Top-level net on a port of one instance, by the port's name in the cell's own .subckt line."""
+def wiring(netlist, instances, instance, cell):
+    """Top-level net on every port of one instance, by the port names of the cell's own .subckt line."""
     ports = cell_ports(netlist, cell)
-    if port not in ports:
-        raise modbench.BenchError(f"{cell} has no port {port}")
     words = instances[instance]
     if len(words) != len(ports) + 2:
         raise modbench.BenchError(f"{instance} does not wire every port of {cell}")
-    return words[1 + ports.index(port)]
+    return dict(zip(ports, words[1:-1]))
+
+
+def port_net(netlist, instances, instance, cell, port):
+    """Top-level net on a port of one instance."""
+    if port not in cell_ports(netlist, cell):
+        raise modbench.BenchError(f"{cell} has no port {port}")
+    return wiring(netlist, instances, instance, cell)[port]
 
 
 def threshold_net(netlist, instances):
@@ -130,11 +135,7 @@ def detector_chop_hz(netlist, instances):
     if "chop" not in cell_ports(netlist, "obelus_zcd"):
         return None
     net = port_net(netlist, instances, "xzcd1", "obelus_zcd", "chop")
-    controller_ports = cell_ports(netlist, "obelus_phases")
-    words = instances["xph"]
-    if len(words) != len(controller_ports) + 2:
-        raise modbench.BenchError("xph does not wire every port of obelus_phases")
-    wired = {port for port, word in zip(controller_ports, words[1:-1]) if word == net}
+    wired = {port for port, word in wiring(netlist, instances, "xph", "obelus_phases").items() if word == net}
     return modbench.FS_HZ / noise.CHOP_DIVIDER if wired & controller_outputs(netlist) else None
 
 
@@ -279,6 +280,11 @@ def reference_deck(env, instances):
     return "\n".join(lines) + "\n"
 
 
+def chop_level(net, chop_high=False):
+    """Level of a held chopper net: CHOP low and CHOP_B high unless chop_high."""
+    return "{vdd}" if chop_high != net.endswith("_b") else "0"
+
+
 def drives(instances, chop_high=False):
     """Nets of the copied blocks that the slot controller drives, with their bench source.
 
@@ -301,7 +307,7 @@ def drives(instances, chop_high=False):
         elif net in statics:
             table[net] = ("static", statics[net], False)
         elif "chop" in net:
-            table[net] = ("static", "{vdd}" if chop_high != net.endswith("_b") else "0", False)
+            table[net] = ("static", chop_level(net, chop_high), False)
         else:
             raise modbench.BenchError(f"the transfer bench has no drive for the control net {net}")
     return table
@@ -377,7 +383,7 @@ def held_detector(instances):
             elif net.startswith("arm"):
                 level = "0"
             elif "chop" in net:
-                level = "{vdd}" if net.endswith("_b") else "0"
+                level = chop_level(net)
             else:
                 raise modbench.BenchError(f"the held first detector has no level for {net}")
             statics.append(f"V{net.upper()} {net} 0 {level}")
