@@ -157,6 +157,12 @@ Findings during design
      - LVT switches on both sides of the DAC and transfer gate, a half-unit ramp, and Cs2/Cf2 = 1/4 (the quantizer
        reads only the sign of the second state).
      - ``preset`` at ss, 1.62 V, -40 C; ``recover``
+   * - D
+     - From 0 V at power-up, the 0.1 uF across Rref takes about 21 ms to settle within one part in 4096;
+       no document gave this time.
+     - moderate
+     - README (Use) states it.
+     - Computed; no bench runs the charging.
 
 Review of the first transistor design
 -------------------------------------

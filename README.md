@@ -131,8 +131,12 @@ From the block benches of the CI run, with obelus_int1 and obelus_zcd extracted.
     make test                                       # pytest, block benches at three corners, signoff run
 
 `make sim` takes the corner by process (tt, ss or ff) and defaults to tt, that corner's supply and temperature,
-and 2.5 kOhm. An unknown corner or a sensor outside 0.5 to 4.5 kOhm stops with an error. The run starts VREF at
-its loaded value from an 8-cycle pre-run, then drops 16 cycles and averages 64 under a triangular window.
+and 2.5 kOhm. An unknown corner or a sensor outside 0.5 to 4.5 kOhm stops with an error. After power-up,
+readings are valid once the 0.1 uF across Rref has charged from 0 V to within one part in 4096 of its loaded
+value, about 21 ms (Rref x 0.1 uF x ln 4096 = 2.5 ms x 8.32, from the specification's values; the Cs switched
+onto VREF only shortens it); until then the reference is small and the readings are high. The run skips this
+time: it starts VREF at its loaded value from an 8-cycle pre-run, then drops 16 cycles and averages 64 under a
+triangular window.
 
 ## Budget
 
